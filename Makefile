@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all tables check test signoff sim clean
+
+all: tables
+
+# GM/ID TABLES
+tables: build/gmid/nmos_l130.csv
+
+build/gmid/nmos_l130.csv: tools/gmid.py tools/spice.py
+	$(PYTHON) tools/gmid.py --corner tt --out build/gmid
+
+# CHECKS
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q -rxXs tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ONE BENCH AT ONE CORNER
+sim:
+	signoff sim signoff/noolin.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+.subckt bias_gen vdd vss vb1 vb2 idac
+
+* BETA MULTIPLIER
+* MN1 and MN2 form one common-centroid group (unit 4.5 um, K = 4). gm of MN1 is 1.3/R at tt.
+XMN1 ngate ngate vss vss sg13_lv_nmos w=18u l=1u ng=4     ; gm/ID 18, 17 uA, Vds-Vdsat 0.15 V at ss_hot
+XMN2 pgate ngate tail vss sg13_lv_nmos w=72u l=1u ng=16   ; gm/ID 26, 17 uA, Vds-Vdsat 0.41 V at ss_hot
+XR tail vss vss rppd w=2u l=32u                           ; 4.2 kOhm, 70 mV at tt
+XMP1 pgate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8     ; gm/ID 15, 17 uA, Vsg 0.44 V
+XMP2 ngate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8     ; gm/ID 15, Vsd-Vdsat 0.6 V at ss_hot
+
+* START-UP
+* sense sits high while ngate is low and turns MST on, which draws current from
+* pgate into ngate. Once the loop runs, MNS pulls sense to ground and MST sits at
+* Vgs near -0.3 V. MPS is the only static load (0.5 uA).
+XMPS sense vss vdd vdd sg13_lv_pmos w=0.3u l=20u          ; weak pull-up, 0.5 uA
+XMNS sense ngate vss vss sg13_lv_nmos w=2u l=1u           ; holds sense below 40 mV
+XMST pgate sense ngate vss sg13_lv_nmos w=1u l=0.5u       ; start-up device
+
+* VB1 REPLICA
+* MR1 is two 4 um fingers of M1a at Vds = Vgs. DIBL at 0.13 um makes M1a (drain at
+* VDD) carry 1.6 times MR1's density, so MR1 runs at 6.4 uA/um for 10 uA/um in M1a.
+XMP3 vb1 pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=24      ; 51 uA, Vsd-Vdsat 0.40 V at ss_hot
+XMR1 vb1 vb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2       ; gm/ID 15, 0.49 V at tt
+
+* VB2 REPLICA
+* MR2 is one 4 um finger of M2 at Vsd = Vsg. It runs at 32 uA/um, so that M2 (96 um,
+* drain near 0 V) carries 3.5 mA.
+XMN3 vb2 ngate vss vss sg13_lv_nmos w=117u l=1u ng=26     ; gm/ID 18, 128 uA, Vds-Vdsat 0.18 V at ss_hot
+XMR2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       ; gm/ID 6, Vsg 0.71 V at tt
+
+* IDAC
+XMP4 idac pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=10     ; 20 uA, Vdsat 0.17 V at ss_hot, holds to VDD-0.3 V
+.ends bias_gen

@@ -1,0 +1,7 @@
+.subckt cg_stage s x vb1 vss
+XM1a x vb1 s vss sg13_lv_nmos w=300u l=0.13u ng=75    ; gm/ID 13, 2.9 mA (10 uA/um), gm 37 mS, fT 19 GHz with overlaps
+
+* GATE DECOUPLING
+* 5 pF holds the gate within 4.4 ohm of vss at 7.25 GHz.
+XCdec vb1 vss cap_cmim w=57.7u l=57.7u
+.ends cg_stage

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, on the specification, the limits and the architecture alone. Each finding below came with a failing case worked by hand, and the plan was changed before design began. A second reading of the plan added findings 13 and 14, which we checked against the first-cut circuit. No limit was eased for any of them.
+
+Severity is high where the failing case breaks a binding row outright, and medium where it eats the margin or misleads a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A model that drives M1a from a clean source voltage nulls at c1^3 g3B = g3A. M1a's cubic current returns through the input loop, whose loop gain gm1a Zs is near 1, so only about half of it reaches X. The transistors would then keep a residue as large as at code 0, with pd_gain near 0 dB and a model error of several dB.
+     - high
+     - M1a's polynomial sits between s and X in the composition and in the model, with both controlling voltages, and M1b's at X. The null then falls near c1^3 g3B = g3A/(1 + gm1a Zs). The match is budgeted on gm1a alone.
+     - trim bench at every corner (pd_gain_db at tt); model_agreement once the model exists
+   * - 2
+     - The noise budget left out the output node and took M1b's channel noise at a quarter. With gm1b of 5 mS, NF reads about 6 dB at tt and 5.3 dB at ss_hot even with M1b off.
+     - high
+     - gm1a Rs = 1.5, M1b near 1 mS, an itemised F budget, and an output stage change if gain and NF don't close together.
+     - noise bench, worst over all codes, at every corner; noise contributions by device in the datasheet
+   * - 3
+     - DC sweeps of the whole LNA could not reach M1b's gate, which sits behind Cc and its own feed, nor move M1a along its RF path, where v(X) is 2 to 3 times v(s). The fitted g1 and g3 were off by 20 to 30%.
+     - high
+     - vpd is a DC-only port of the core. One trim deck holds the inductors with their rail ends on 0 V bench sources and a switched forcing source on vpd. M1a is fitted over a grid of source and drain voltages.
+     - trim bench logs; fit tests on known device curves
+   * - 4
+     - At -20 dBm, X swings about 190 mV, so fifth-order terms reach 4 to 11% of M1b's cubic and a local derivative misleads.
+     - medium
+     - Coefficients come from least-squares fits over the test's swing.
+     - fit tests; model_agreement once the model exists
+   * - 5
+     - M1b's gate follows X only through the Cc and Cg divider, and the Cc-Rg feed is a high-pass at the 100 MHz difference tone.
+     - high
+     - Cc at least 20 Cg and Rg (Cc + Cg) at least 8 ns. The AC runs give the gate transfer at each code and frequency.
+     - pd_aux sizing comments; trim bench AC log
+   * - 6
+     - A wide mixer pair at low overdrive switched fully on the two-tone peak at out, and its gate C(V) capped IIP3 near 0 dBm.
+     - high
+     - A source-degenerated 8 um pair at 0.75 V gate bias, as the mixer load of every bench.
+     - benches/mixer_load.sp in every bench that drives out
+   * - 7
+     - Small-signal rows judged at one code miss a trimmed part at the top of the window, which loses about 1.1 dB of gain and 0.3 dB of NF.
+     - medium
+     - The sparam and noise benches run every code and print the worst.
+     - sparam and noise benches
+   * - 8
+     - A DAC step of a third of the 1-dB peak width was three times tighter than needed and shrank the window.
+     - medium
+     - The step is at most the full 1-dB width, and the window is sized from the corner and mismatch spread.
+     - IIP3 against code at every corner (make target, recorded in the runs folder)
+   * - 9
+     - An inductor model whose series loss also carried DC dropped 0.11 V across Ld and halved M2's current.
+     - high
+     - Inductors carry 0.5 ohm per nH at DC with a parallel loss for Q = 10 at 7.25 GHz. A bias replica carries any drop above 10 mV.
+     - circuits/inductor.sp; power and sparam benches
+   * - 10
+     - The gain formula left out 2/(Rs + Zin), the drain-load term of Zin, the coupling divider and Lo's loss, leaving 11.8 dB at 6 GHz at ss_hot.
+     - medium
+     - Gain is budgeted as 2 share Zout/(Rs + Zin) with the divider.
+     - sparam bench at every corner
+   * - 11
+     - The 1.5 dB model agreement had no margin, with M2, gds and the load's nonlinear charge left out.
+     - medium
+     - M2's polynomial and the load's q(v) go into the composition and the model, and the model error is budgeted to 1 dB.
+     - model_agreement once the model exists
+   * - 12
+     - The CPU budget undercounted the faults, each of which reruns its row at every corner.
+     - medium
+     - The code-0 two-tone runs at tt only, and each fault aims at the shortest bench that catches it.
+     - CI time of each landing
+   * - 13
+     - Wire loads deleted from the core once it is drawn would leave the schematic IIP3 rows, which the specification binds on schematic transistors with wire loads, on ideal wires. X's wiring sets the size and phase of c1, so the trim code would suit the wrong circuit.
+     - high
+     - The wire-load estimates sit in their own subcircuit outside the core. Every schematic deck (two-tone, trim, mismatch) instantiates it, and only the LVS and extracted netlists leave it out. Its values follow the extraction once the core is drawn.
+     - circuits/wire_load.sp in the macro and in the trim deck
+   * - 14
+     - The noise budget assumed R_out share^2 of 700 ohm while the gain budget implied 268 ohm. With 700 ohm the gain is 24 dB and the two-tone peak at out reaches 1.04 V, which takes M2 out of saturation at 1.08 V. With 268 ohm the output noise term grows to 0.52 and NF to 4.8 dB before any corner loss.
+     - high
+     - One output load for gain, noise and swing, with M2's headroom and the mixer load checked at the resulting peak.
+     - sparam, noise and trim benches
