@@ -29,5 +29,11 @@ XMN3 vb2 ngate vss vss sg13_lv_nmos w=117u l=1u ng=26     ; gm/ID 18, 128 uA, Vd
 XMR2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       ; gm/ID 6, Vsg 0.71 V at tt
 
 * IDAC
-XMP4 idac pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=10     ; 20 uA, Vdsat 0.17 V at ss_hot, holds to VDD-0.3 V
+* MP4 has its own gate line, because at pgate's density its Vdsat is 0.16 V at ss_hot.
+* At 0.14 A/m it holds the string's top (0.84 V at ss_hot) 105 mV above Vdsat at 1.08 V.
+* MN4's drain sits near 0.8 V against MN1's 0.29 V, so DIBL lifts idac 35% above the
+* reference and makes it follow VDD by about 10% per 0.12 V at tt.
+XMN4 idac_gate ngate vss vss sg13_lv_nmos w=18u l=1u ng=4  ; copy of MN1, 23 uA at tt
+XMP5 idac_gate idac_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=40  ; diode at 0.14 A/m, Vsg 0.37 V at tt
+XMP4 idac idac_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=40 ; 23 uA at tt, Vdsat 0.14 V at ss_hot
 .ends bias_gen

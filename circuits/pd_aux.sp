@@ -1,9 +1,9 @@
 .subckt pd_aux x vpd vss
-XM1b x gate vss vss sg13_lv_nmos w=16u l=0.13u ng=8   ; 0.83 mA and gm 6 mS at the default code, past its g3 zero
+XM1b x gate vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2  ; past its g3 zero, gm 2.1 mS at code 15 (tt), 1.65 mS at ss_hot for NF
 
 * GATE FEED
-* Cc is over 20 times M1b's gate capacitance, and Rg (Cc + Cg) is 9 ns, so the gate
-* follows x at 7.25 GHz and at the 100 MHz difference tone.
+* Cc is over 80 times M1b's gate capacitance (5.3 fF), and Rg (Cc + Cg) is 9.9 ns at tt
+* and 8.0 ns at ff_cold, so the gate follows x at 7.25 GHz and at the 100 MHz difference tone.
 XCc x gate cap_cmim w=18.3u l=18.3u                   ; 0.5 pF
-XRg gate vpd vss rppd w=0.5u l=38u                    ; 18 kOhm
+XRg gate vpd vss rppd w=0.5u l=38u                    ; 19.4 kOhm at tt, 17.4 kOhm at ff_cold
 .ends pd_aux

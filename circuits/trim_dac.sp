@@ -10,19 +10,20 @@ XMp a off b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .subckt trim_dac vdd vss idac code0 code1 code2 code3 vpd
 
 * SIZING
-* One 2 um finger at 20 uA runs at 10 A/m (nmos_l130 gm/ID table, gm/ID near 12), so its
-* Vgs (0.54 V at tt) follows M1b's threshold, and the two-tone null of the RF path sits
-* 0.135 to 0.145 V above it at all four corners. More fingers lower the density and widen
-* that offset, which the string's I.R, falling 30% at ss_cold with idac, must then span.
-.param replica_fingers=1
-* Unit of 3 um by 1 um, 257 ohm/sq plus 70 ohm of heads, about 840 ohm, 17.5 mV at 20.6 uA.
-* The best code then lies at 8 to 11 over the corners, and the top of the string stays
-* within 0.84 V at ss_hot and 0.78 V at ss_cold, the idac source's compliance.
-.param unit_length=3.0u
+* The window sits as high as the idac source allows. Its top (code 15, the idac node) is
+* 0.84 V at ss_hot, where MP4 of bias_gen keeps 105 mV above Vdsat at 1.08 V. M1b's
+* IIP3 peak lies 40 to 65 mV above the top at every corner, so on the transistors the
+* best code is 15, and the IIP3 still rises by about 0.35 dB a code at tt.
+* Offset of 25 um by 1 um (about 6.5 kOhm), 0.15 V at tt, between the replica and t0.
+.param offset_length=25u
+* Unit of 1 um by 1 um, 260 ohm/sq plus 70 ohm of heads, about 330 ohm, 7.6 mV at 23 uA.
+.param unit_length=1.0u
 
 * REPLICA OF M1B
-* Same L and 2 um fingers as M1b, so its Vgs tracks M1b's threshold over corners.
-XMreplica t0 t0 vss vss sg13_lv_nmos w={2u*replica_fingers} l=0.13u ng={replica_fingers}
+* One finger of M1b, same L and 1.75 um finger, at 13 A/m. Its Vgs (0.56 V at tt)
+* follows M1b's threshold over corners.
+XMreplica replica replica vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+XRoffset t0 replica vss rppd w=1u l={offset_length}
 
 * STRING
 XR1 t1 t0 vss rppd w=1u l={unit_length}
@@ -52,7 +53,7 @@ XMn3 code3b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMp3 code3b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * LEVEL 1, code0
-* Code 0 takes VSS. Code n takes the tap n units above the replica's gate.
+* Code 0 takes VSS. Code n takes the tap n units above the offset's top (t0).
 XG1a0 vss a0 code0b code0 vdd vss trim_dac_gate
 XG1b0 t1 a0 code0 code0b vdd vss trim_dac_gate
 XG1a1 t2 a1 code0b code0 vdd vss trim_dac_gate

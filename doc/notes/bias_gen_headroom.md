@@ -15,5 +15,7 @@ We nearly halved the density of the whole NMOS bank: MN1 18 um and MN2 72 um at 
 | ss_cold | MP4 | 184 mV |
 | ff_cold | MN1 | 163 mV |
 
+The MP4 rows describe the first cut's idac source (40 um on pgate). The second attempt gave MP4 its own gate line at 0.14 A/m, so it holds the string's top at 0.84 V at ss_hot with 105 mV above Vdsat (see the note on post-distortion attempt 2).
+
 ## Cascoded core, not kept
 A cascode on MN2 (gate from a stacked diode pair fed by a half-unit PMOS leg) cut the supply sensitivity of the reference current at tt from ±5.5% to ±1.6% over 1.08 to 1.32 V, and the spread of gm(MN1) times R over the four corners from 8% to 4%. It left the cascode 55 mV above Vdsat at ss_hot and 75 mV at ss_cold, because the cascode and MN2 share the 0.54 V between the PMOS gate line and the resistor. We kept the plain core.

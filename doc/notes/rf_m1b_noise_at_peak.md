@@ -1,5 +1,7 @@
 # Noise of M1b at the IIP3 peak
 
+This note describes the first cut, with the 16 um M1b and its window. The figures of the 3.5 um M1b are in the note on post-distortion attempt 2.
+
 ## What failed
 With the trim window moved to the IIP3 peak (vpd 0.65 to 0.84 V, where the 16 um M1b carries about 0.8 mA past its own g3 sign change), the noise bench at tt read 3.37 dB at code 0, 6.02 dB at the default code 8 and 7.43 dB at code 15, against the specification's 5.0 dB. The lowest gain fell from 19.4 dB at code 0 to 14.7 dB at code 8 and 12.9 dB at code 15. At ss_hot the worst NF was 7.99 dB.
 

@@ -12,4 +12,4 @@ A coordinate search over the passives and the M2 size (gain, S11 and NF at 11 po
 - L2 = 1.0 nH and Ld = 1.4 nH, so x and y act nearly as one node tuned by Ld.
 - M2 at 96 um and 3.5 mA (gm near 17 mS). At 68 um and 3.47 mA the NF was 0.2 to 0.3 dB worse.
 
-With the real bias blocks at tt and M1b off (code 0), M2 now contributes 0.07 of F - 1 at 7.25 GHz. At the default code it contributes 0.89, because M1b's 6 mS at x lowers the impedance that keeps M2's noise from out (see the note on M1b's noise at the IIP3 peak).
+With the real bias blocks at tt and M1b off (code 0), M2 now contributes 0.07 of F - 1 at 7.25 GHz. At the default code it contributes 0.89, because M1b's 6 mS at x lowers the impedance that keeps M2's noise from out (see the note on M1b's noise at the IIP3 peak). Those shares are of the first cut's 16 um M1b. With the 3.5 um M1b, M2 contributes 0.20 and M1b 0.20 at code 8.

@@ -1,5 +1,7 @@
 # M1b in weak inversion adds to the third-order product
 
+This note describes the first cut, with the 16 um M1b. The second attempt moved M1b to 3.5 um, as recorded in the note on post-distortion attempt 2.
+
 ## What failed
 We swept M1b's gate (an ideal source on vpd, the 16 um M1b of the plan) with the transistor two-tone at 7.2 and 7.3 GHz, -20 dBm per tone, on the final RF sizing with stand-in biases at the design currents. The highest IIP3 was always with M1b off, and there was no peak inside the trim window at any corner:
 

@@ -1,5 +1,7 @@
 # Window of the trim DAC
 
+This note describes the first cut of the window, for the 16 um M1b. The window of the second attempt (1.75 um replica, offset segment, 330-ohm units) is in the note on post-distortion attempt 2.
+
 ## What failed
 The first cut of trim_dac put a 64 um replica (0.31 A/m, weak inversion) under 550-ohm units, so codes 1 to 15 spanned 0.38 to 0.54 V at tt. That window came from the plan's estimate of M1b's null (Vgs 0.43 to 0.47 V). On the RF path as built, the trim bench at tt picked code 15 and read 2.7 dBm, against 7.0 dBm at code 0, so the post-distortion cost 4.3 dB everywhere in the window.
 

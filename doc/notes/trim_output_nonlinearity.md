@@ -1,5 +1,7 @@
 # Output-node distortion missing from the trim composition
 
+The figures below are of the first cut. With the 3.5 um M1b of the second attempt the same missing term makes the search pick code 7 at tt, while the transistor two-tone rises up to code 15. The note on post-distortion attempt 2 covers it.
+
 ## What failed
 The trim search composes the DC fits of M1a, M1b and M2 with the AC network and picks the code of the highest predicted IIP3. At tt it picks the same code as the transistor two-tone (code 8, both curves peak there), but it reads 1.7 dB high at the peak and 6.7 dB high at code 0. At ss_cold its peak lies at code 13 (vpd 0.75 V), while the transistor peak lies near 0.73 V (code 11), which is 28 mV wide at 1 dB below its top. The pick there reads 10.6 dBm against a peak of 12.8 dBm.
 
