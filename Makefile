@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all tables check test signoff sim clean
+.PHONY: all tables check test signoff sim clean review-runs
 
 all: tables
 
@@ -29,3 +29,7 @@ sim:
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+review-runs:
+	$(PYTHON) tools/review_runs.py --out build/review --report doc/runs/review_cases.md

@@ -21,6 +21,16 @@ set num_threads=1
 option klu=0
 set nf_worst = -1000
 
+* CONTRIBUTIONS AT THE DEFAULT CODE
+* Output noise of each device at 7.25 GHz, V/sqrt(Hz), with the gain to set them
+* against the source's own noise.
+noise v(out) Vsource lin 1 7.25g 7.25g 1
+setplot noise1
+let gain_to_out = onoise_spectrum/inoise_spectrum
+print gain_to_out onoise_spectrum inoise_spectrum
+print all
+destroy all
+
 foreach code_value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code_value
   reset
@@ -33,17 +43,6 @@ foreach code_value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "code $code_value: NF $&nf_code dB"
   destroy all
 end
-
-* CONTRIBUTIONS AT THE DEFAULT CODE
-* Output noise of each device at 7.25 GHz, V/sqrt(Hz), with the gain to set them
-* against the source's own noise.
-alterparam code = 8
-reset
-noise v(out) Vsource lin 1 7.25g 7.25g 1
-setplot noise1
-let gain_to_out = onoise_spectrum/inoise_spectrum
-print gain_to_out onoise_spectrum inoise_spectrum
-print all
 
 let nf_max_db = $nf_worst
 print nf_max_db

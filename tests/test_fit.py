@@ -47,6 +47,43 @@ def test_path_through_two_variables():
     assert along[3] == pytest.approx(2.0 - 1.0 * 2.5 ** 2)
 
 
+def test_integral_of_a_capacitance_is_its_charge():
+    capacitance = fit.Polynomial(0.02, 0.7, np.array([45e-15, 11e-15, 3e-15]), 1e-4)
+    charge = capacitance.integral()
+    assert charge.coefficients == pytest.approx([0.0, 45e-15, 5.5e-15, 1e-15])
+    assert charge.center == 0.02
+    assert charge(0.3) == pytest.approx(45e-15 * 0.3 + 5.5e-15 * 0.09 + 1e-15 * 0.027)
+
+
+def test_sum_of_series_of_unequal_length():
+    short = fit.Polynomial(0.0, 1.0, np.array([1.0, 2.0]), 1e-5)
+    long = fit.Polynomial(0.0, 1.0, np.array([0.5, -1.0, 3.0, 4.0]), 2e-5)
+    for total in (short + long, long + short):
+        assert total.coefficients == pytest.approx([1.5, 1.0, 3.0, 4.0])
+        assert total.residual == 2e-5
+
+
+def test_capped_first_voltage_is_recovered():
+    truth = np.zeros((6, 6))
+    truth[0, 0], truth[1, 0], truth[0, 1] = 3.5e-3, 24e-3, -1.1e-3
+    truth[2, 0], truth[1, 1], truth[0, 3] = 0.05, -4e-3, -4e-5
+    truth[3, 0], truth[1, 3], truth[0, 5] = -3e-3, -7e-4, 3e-5
+    source, drain = np.meshgrid(np.linspace(-0.2, 0.2, 11), np.linspace(-1.0, 1.0, 21))
+    source, drain = source.ravel(), drain.ravel()
+    current = np.polynomial.polynomial.polyval2d(source, drain, truth)
+    series = fit.fit2(source, drain, current, (0.0, 0.0), (0.13, 0.76), order=5, first_order=3)
+    assert series.term(3, 0) == pytest.approx(-3e-3, rel=1e-6)
+    assert series.term(1, 3) == pytest.approx(-7e-4, rel=1e-6)
+    assert series.term(0, 5) == pytest.approx(3e-5, rel=1e-6)
+    assert series.term(4, 0) == 0 and series.term(5, 0) == 0 and series.term(4, 1) == 0
+
+
+def test_uncapped_first_voltage_on_few_steps_fails():
+    source, drain = np.meshgrid(np.linspace(-0.2, 0.2, 11), np.linspace(-1.0, 1.0, 21))
+    with pytest.raises(fit.FitError, match="determine"):
+        fit.fit2(source.ravel(), drain.ravel(), drain.ravel() ** 2, (0.0, 0.0), (0.13, 0.76), order=7)
+
+
 def test_nonlinear_part_drops_the_linear_terms():
     series = fit.Polynomial(0.45, 0.065, np.array([1.0, 2.0, 3.0, 4.0]), 0.0)
     assert series.nonlinear(0.1) == pytest.approx(3.0 * 0.01 + 4.0 * 0.001)

@@ -27,13 +27,16 @@ def network(h=None, z=None):
     return trim.Network(responses, impedances)
 
 
-def devices(m1a=None, m1b=None, m2=None):
-    """Polynomials about zero; m1a as {(a, b): value}, the others as coefficient lists."""
-    table = np.zeros((4, 4))
-    for (a, b), value in (m1a or {}).items():
-        table[a, b] = value
+def devices(m1a=None, m1b=None, m2=None, charge=None):
+    """Polynomials about zero; m1a and m2 as {(a, b): value}, m1b and the charge at out as coefficient lists."""
+    def two(terms):
+        table = np.zeros((4, 4))
+        for (a, b), value in (terms or {}).items():
+            table[a, b] = value
+        return fit.Polynomial2((0, 0), (1, 1), table, 0.0)
+
     one = lambda coefficients: fit.Polynomial(0.0, 1.0, np.array(coefficients or [0.0, 0.0], dtype=float), 0.0)
-    return trim.Devices(fit.Polynomial2((0, 0), (1, 1), table, 0.0), one(m1b), one(m2))
+    return trim.Devices(two(m1a), one(m1b), two(m2), one(charge))
 
 
 def decibel(value):
@@ -264,16 +267,22 @@ def test_command_with_broken_netlist_fails(tmp_path):
 
 
 # SIGN CHECK
-def sign_case(m1b_slope):
+def sign_case(m1b_slope, m2_slopes=(0.03, -1e-3), drain_capacitance=45e-15):
     source, drain = np.meshgrid(np.linspace(-0.2, 0.2, 21), np.linspace(-0.5, 0.5, 21))
     source, drain = source.ravel(), drain.ravel()
     grid = np.column_stack([source, drain, np.zeros_like(source), 3e-3 - 0.05 * source + 1e-3 * drain])
     gate = np.linspace(-0.4, 0.4, 801)
     diagonal = np.column_stack([gate, gate, m1b_slope * gate])
-    line = np.column_stack([gate, np.zeros_like(gate), 3e-3 + 0.03 * gate])
+    source, drain = np.meshgrid(np.linspace(-0.2, 0.2, 41), np.linspace(-1.0, 1.0, 41))
+    source, drain = source.ravel(), drain.ravel()
+    m2 = np.column_stack([source, drain, np.zeros_like(source), 3e-3 + m2_slopes[0] * source + m2_slopes[1] * drain])
+    level = np.linspace(-1.0, 1.0, 41)
+    out = np.column_stack([level, np.full_like(level, drain_capacitance), np.zeros_like(level), np.zeros_like(level)])
+    current = np.linspace(-90e-6, 90e-6, 13)
+    mixer = np.column_stack([current, 0.75 + 1e4 * current, np.full_like(current, 7e-15)])
     h = {"s": 0.5, "x": 1.2, "ga": 0.0, "gb": 1.1, "y": 0.2, "gm": 0.0, "out": 3.0, "vpd": 0.0}
     op = {label: 0.0 for label in LABELS}
-    return op, network(h), {"m1a": grid, "m1b": diagonal, "m2": line}
+    return op, network(h), {"m1a": grid, "m1b": diagonal, "m2": m2, "out": out, "mixer": mixer}
 
 
 @pytest.mark.parametrize("slope", [0.0, -2e-9, 1e-3])
@@ -286,3 +295,181 @@ def test_reversed_m1b_fails_the_sign_check():
     op, case, sweeps = sign_case(-1e-3)
     with pytest.raises(trim.TrimError, match="M1b"):
         trim.fit_devices(op, case, sweeps, trim.source_amplitude())
+
+
+@pytest.mark.parametrize("slopes", [(-0.03, -1e-3), (0.03, 1e-3)])
+def test_reversed_m2_fails_the_sign_check(slopes):
+    op, case, sweeps = sign_case(1e-3, m2_slopes=slopes)
+    with pytest.raises(trim.TrimError, match="M2"):
+        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
+
+
+def test_negative_drain_capacitance_fails_the_sign_check():
+    op, case, sweeps = sign_case(1e-3, drain_capacitance=-45e-15)
+    with pytest.raises(trim.TrimError, match="out capacitance"):
+        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
+
+
+def test_sweep_short_of_the_out_swing_fails():
+    op, case, sweeps = sign_case(1e-3)
+    sweeps["out"] = sweeps["out"][np.abs(sweeps["out"][:, 0]) < 0.3]
+    with pytest.raises(fit.FitError, match="out capacitance"):
+        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
+
+
+# OUTPUT NODE
+def capacitance_case(order):
+    """Drain capacitance of 45 fF + 10 fF/V and mixer capacitance of 7 fF - 2 fF/V + 3 fF/V^2."""
+    op, case, sweeps = sign_case(1e-3)
+    level = sweeps["out"][:, 0]
+    sweeps["out"][:, 1] = 45e-15 + 10e-15 * level
+    current = np.linspace(-90e-6, 90e-6, 13)[::order]
+    gate = 0.75 + 1e4 * current
+    sweeps["mixer"] = np.column_stack([current, gate, 7e-15 - 2e-15 * (gate - 0.75) + 3e-15 * (gate - 0.75) ** 2])
+    return op, case, sweeps
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_at_out_is_the_integral_of_both_capacitances(order):
+    op, case, sweeps = capacitance_case(order)
+    charge = trim.fit_devices(op, case, sweeps, trim.source_amplitude()).charge
+    assert charge.coefficients[1] == pytest.approx(52e-15, rel=1e-6)
+    assert charge.coefficients[2] == pytest.approx((10e-15 - 2e-15) / 2, rel=1e-6)
+    assert charge.coefficients[3] == pytest.approx(3e-15 / 3, rel=1e-6)
+
+
+def test_m2_follows_its_drain():
+    op, case, sweeps = sign_case(1e-3)
+    source, drain = sweeps["m2"][:, 0], sweeps["m2"][:, 1]
+    sweeps["m2"][:, 3] = 3e-3 + 0.03 * source - 1e-3 * drain - 2e-4 * drain ** 3 + 0.05 * source ** 2
+    m2 = trim.fit_devices(op, case, sweeps, trim.source_amplitude()).m2
+    assert m2.term(0, 3) == pytest.approx(-2e-4, rel=1e-6)
+    assert m2.term(2, 0) == pytest.approx(0.05, rel=1e-6)
+    assert m2.term(0, 1) == pytest.approx(-1e-3, rel=1e-6)
+
+
+def test_cubic_charge_at_out_gives_known_iip3():
+    amplitude, q3, voltage = trim.source_amplitude(), 2e-16, 4.0
+    impedance = 120 - 80j
+    case = network(h={"out": voltage}, z={("o", "f0", "out"): impedance})
+    prediction = trim.compose(case, devices(charge=[0, 0, 0, q3]), amplitude)
+    swing = voltage * amplitude
+    omega = lambda index: 2 * math.pi * index * trim.DIFFERENCE
+    fundamental = swing + impedance * 1j * omega(72) * 9 / 4 * q3 * swing ** 3
+    product = impedance * 1j * omega(71) * 3 / 4 * q3 * swing ** 3
+    expected = trim.PIN_DBM + (decibel(fundamental) - decibel(product)) / 2
+    assert prediction.low_dbm == pytest.approx(expected, abs=1e-6)
+
+
+def test_doubling_the_charge_costs_three_db():
+    amplitude = trim.source_amplitude()
+    case = network(h={"out": 4.0}, z={("o", "f0", "out"): -150.0})
+    once = trim.compose(case, devices(charge=[0, 0, 0, 1e-16]), amplitude).iip3_dbm
+    twice = trim.compose(case, devices(charge=[0, 0, 0, 2e-16]), amplitude).iip3_dbm
+    assert once - twice == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("sign, change", [(1, "cancels"), (-1, "adds")])
+def test_charge_current_leads_its_charge(sign, change):
+    """A cubic current at x and a cubic charge at out cancel at 7.1 GHz only if the charge is differentiated."""
+    amplitude, g3, q3 = trim.source_amplitude(), -0.01, 1e-13
+    omega = 2 * math.pi * 71 * trim.DIFFERENCE
+    impedance = sign * -1j * 50.0 * g3 / (omega * q3)
+    case = network(h={"gb": 1.0, "out": 1.0}, z={("b", "f0", "out"): -50.0, ("o", "f0", "out"): impedance})
+    both = trim.compose(case, devices(m1b=[0, 0, 0, g3], charge=[0, 0, 0, q3]), amplitude)
+    alone = trim.compose(case, devices(m1b=[0, 0, 0, g3]), amplitude)
+    if change == "cancels":
+        assert both.low_dbm > alone.low_dbm + 40
+    else:
+        assert both.low_dbm == pytest.approx(alone.low_dbm - 10 * math.log10(2), abs=0.05)
+
+
+def test_m2_drain_cubic_gives_known_iip3():
+    amplitude, g3, voltage = trim.source_amplitude(), -3e-4, 4.0
+    case = network(h={"out": voltage}, z={("m", "f0", "out"): 40.0 - 10j})
+    prediction = trim.compose(case, devices(m2={(0, 3): g3}), amplitude)
+    swing = voltage * amplitude
+    fundamental = swing + (40.0 - 10j) * 9 / 4 * g3 * swing ** 3
+    product = (40.0 - 10j) * 3 / 4 * g3 * swing ** 3
+    expected = trim.PIN_DBM + (decibel(fundamental) - decibel(product)) / 2
+    assert prediction.low_dbm == pytest.approx(expected, abs=1e-6)
+    assert prediction.high_dbm == pytest.approx(expected, abs=1e-6)
+
+
+# MIXER LOAD
+def test_mixer_gate_is_found():
+    assert trim.mixer_gate((ROOT / "benches" / "mixer_load.sp").read_text()) == "gate"
+
+
+@pytest.mark.parametrize("name", ["mixer_load_two_gates.sp", "mixer_load_no_coupling.sp"])
+def test_ambiguous_or_missing_mixer_gate_fails(name):
+    with pytest.raises(trim.TrimError, match="gates coupled"):
+        trim.mixer_gate((CASES / name).read_text())
+
+
+def test_no_mixer_load_fails():
+    with pytest.raises(trim.TrimError, match="mixer_load"):
+        trim.mixer_gate(".subckt other in vss\n.ends other\n")
+
+
+def mixer_run(tmp_path, levels):
+    currents = trim.mixer_currents()
+    rows = "".join(f" {current:.6e} {0.75 + 1e4 * current:.6e}\n" for current in currents[:levels])
+    (tmp_path / "mixer.txt").write_text(" v-sweep v(xmixer.gate)\n" + rows)
+    found = {}
+    for index in range(len(currents)):
+        admittance = complex(3.2e-3, 2 * math.pi * trim.FREQUENCY * (25e-15 + 1e-15 * index))
+        found[f"mixer{index}_r"], found[f"mixer{index}_i"] = (-1 / admittance).real, (-1 / admittance).imag
+    return found
+
+
+def test_mixer_capacitance_is_read_from_the_admittance(tmp_path):
+    found = mixer_run(tmp_path, len(trim.mixer_currents()))
+    table = trim.mixer_table(tmp_path, found)
+    assert table[:, 0] == pytest.approx(trim.mixer_currents())
+    assert table[:, 2] == pytest.approx([25e-15 + 1e-15 * index for index in range(len(table))], rel=1e-9)
+
+
+def test_missing_mixer_level_fails(tmp_path):
+    found = mixer_run(tmp_path, len(trim.mixer_currents()) - 1)
+    with pytest.raises(trim.TrimError, match="levels"):
+        trim.mixer_table(tmp_path, found)
+
+
+def test_unprinted_mixer_admittance_fails(tmp_path):
+    found = mixer_run(tmp_path, len(trim.mixer_currents()))
+    del found["mixer4_i"]
+    with pytest.raises(trim.TrimError, match="printed no mixer4"):
+        trim.mixer_table(tmp_path, found)
+
+
+def test_mixer_levels_span_zero():
+    currents = trim.mixer_currents()
+    assert min(abs(current) for current in currents) < 1e-12
+    assert currents[0] < 0 < currents[-1]
+
+
+# DECK TEXT
+def test_deck_moves_out_and_the_mixer_gate():
+    circuit = trim.circuit_text(CASES / "trim_core.sp", {"noolin_core"}, {"ls": 1e-9, "l2": 1e-9, "ld": 1e-9, "lo": 1e-8},
+                                "", trim.source_amplitude(), "gate")
+    assert "XLo out lo_return inductor" in circuit and "Vlo lo_return 0 dc 0" in circuit
+    assert "Iport_o out 0 dc 0 ac 0" in circuit
+    assert "Imixer 0 xmixer.gate dc 0" in circuit
+    probes = trim.hierarchy(trim.expand(CASES / "trim_core.sp"))
+    control = trim.characterisation_control(probes, [0, 5], 5, 1.2, "gate")
+    assert control.count("ac lin 1 ") == len(trim.mixer_currents())
+    assert control.count("ac lin 3 ") == 2 * (1 + len(trim.PORTS))
+    assert "@n.xcore.xcascode.xm2.nsg13_lv_pmos[cjd]" in control
+    assert control.rindex("alter imixer dc = 0") > control.index("print mixer12_r")
+
+
+def test_still_gate_gets_a_full_fit():
+    # Cc cut from x leaves M1b's gate nearly still; its fit must still run at full order.
+    network = trim.Network({label: 1e-6 for label in ("s", "x", "y", "out", "ga", "gb", "gm")}, {})
+    swing = trim.swings(network, 1.0)["b"][0]
+    voltage = np.arange(*trim.DIAGONAL_SWEEP) + 0.8
+    current = 1e-4 * np.exp((voltage - 0.8) / 0.05)
+    polynomial = fit.fit1(voltage, current, 0.8, swing, trim.ORDER, "M1b")
+    assert swing == trim.SWING_FLOOR
+    assert polynomial.g1 == pytest.approx(1e-4 / 0.05, rel=1e-3)

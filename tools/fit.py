@@ -41,6 +41,19 @@ class Polynomial:
         """The terms of second order and above, the current that the AC analysis leaves out."""
         return np.polynomial.polynomial.polyval(deviation, np.concatenate([[0, 0], self.coefficients[2:]]))
 
+    def __add__(self, other):
+        """Sum of two series in the same deviation; the center and swing of the first are kept."""
+        size = max(self.coefficients.size, other.coefficients.size)
+        total = np.zeros(size)
+        total[:self.coefficients.size] += self.coefficients
+        total[:other.coefficients.size] += other.coefficients
+        return Polynomial(self.center, self.swing, total, max(self.residual, other.residual))
+
+    def integral(self):
+        """Series of the integral from the center, a charge from a capacitance."""
+        coefficients = np.concatenate([[0.0], self.coefficients / np.arange(1, self.coefficients.size + 1)])
+        return Polynomial(self.center, self.swing, coefficients, self.residual)
+
 
 @dataclass
 class Polynomial2:
@@ -115,14 +128,19 @@ def fit1(voltage, current, center, swing, order=ORDER, name="device"):
     return Polynomial(center, swing, coefficients, residual)
 
 
-def fit2(first, second, current, centers, swings, order=ORDER, name="device"):
-    """Least-squares power series of current in two voltages over a rectangle of swings."""
+def fit2(first, second, current, centers, swings, order=ORDER, name="device", first_order=None):
+    """Least-squares power series of current in two voltages over a rectangle of swings.
+
+    first_order caps the power of the first voltage, for a device whose first voltage
+    swings over a few sweep steps only.
+    """
     first, second, current = _points(first, second, current)
     inside = _window(first, centers[0], swings[0], name + " first voltage")
     inside &= _window(second, centers[1], swings[1], name + " second voltage")
     u = (first[inside] - centers[0]) / swings[0]
     w = (second[inside] - centers[1]) / swings[1]
-    terms = [(a, b) for a in range(order + 1) for b in range(order + 1 - a)]
+    cap = order if first_order is None else first_order
+    terms = [(a, b) for a in range(min(order, cap) + 1) for b in range(order + 1 - a)]
     design = np.column_stack([u ** a * w ** b for a, b in terms])
     solution, residual = _solve(design, current[inside], name)
     coefficients = np.zeros((order + 1, order + 1))

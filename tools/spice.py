@@ -63,8 +63,8 @@ def init_folder(folder):
 
 def run(deck_path, folder, timeout=1800):
     """Runs one deck in batch mode and returns its log; any ngspice error raises."""
-    deck_path = Path(deck_path)
-    folder = Path(folder)
+    deck_path = Path(deck_path).resolve()
+    folder = Path(folder).resolve()
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(init_folder(folder / "init"))

@@ -23,24 +23,40 @@ DIFFERENCE = 100e6
 SOURCE_OHMS = 50.0
 PIN_DBM = -20.0
 SWING_MARGIN = 1.2
-SWING_FLOOR = 0.02
+# Keeps nine points of a 20 mV sweep in each window, so that a gate that hardly moves still
+# gets a fit of full order.
+SWING_FLOOR = 0.1
 ORDER = 7
 ORDER_GRID = 5
+M2_ORDER = 5
+M2_SOURCE_ORDER = 3
+CHARGE_ORDER = 4
+MIXER_ORDER = 3
 AGREEMENT = 1e-4
 
 # DC sweep ranges about the operating point, wide enough for the largest swing
 SOURCE_SWEEP = (-0.16, 0.16, 0.015)
 DRAIN_SWEEP = (-0.44, 0.44, 0.03)
-DIAGONAL_SWEEP = (-0.36, 0.36, 0.01)
-M2_SWEEP = (-0.44, 0.44, 0.01)
+DIAGONAL_SWEEP = (-0.36, 0.36, 0.02)
+M2_SOURCE_SWEEP = (-0.2, 0.2, 0.04)
+M2_DRAIN_SWEEP = (-1.0, 1.0, 0.1)
+OUT_SWEEP = (-1.0, 1.0, 0.05)
+MIXER_CURRENTS = (-90e-6, 90e-6, 15e-6)
 
-PORTS = ("a", "b", "m")
+PORTS = ("a", "b", "m", "o")
+DRAIN_CHARGE = ("cdd", "cgdol", "cjd")
 FREQUENCIES = {"fd": DIFFERENCE, "f0": FREQUENCY, "f2": SECOND}
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 INDUCTOR_ENDS = {"ls": {"s", "vss"}, "l2": {"x", "y"}, "ld": {"vdd", "y"}, "lo": {"out", "vss"}}
 
 
 class TrimError(RuntimeError):
     pass
+
+
+def mixer_currents():
+    start, stop, step = MIXER_CURRENTS
+    return [round(start + step * index, 12) for index in range(round((stop - start) / step) + 1)]
 
 
 # NETLIST READING
@@ -150,6 +166,9 @@ class Probe:
     device: str
     gate: str
 
+    def quantity(self, label):
+        return self.name.replace("[ids]", f"[{label}]")
+
 
 def hierarchy(netlist_text):
     """ngspice names of M1a, M1b and M2 and of their gates, inside the core instance xcore."""
@@ -215,6 +234,23 @@ def macro_parts(macro_path):
     return inductors, extra
 
 
+def mixer_gate(text):
+    """Inner node of mixer_load that its input capacitor couples to a transistor's gate."""
+    cells = subcircuits(text)
+    if "mixer_load" not in cells:
+        raise TrimError("no mixer_load to probe")
+    cell = cells["mixer_load"]
+    gates = {item["nodes"][1] for item in cell.instances if item["model"] in DEVICES and len(item["nodes"]) == 4}
+    coupled = set()
+    for item in cell.instances:
+        if item["model"].startswith("cap") and cell.ports[0] in item["nodes"][:2]:
+            coupled.update(set(item["nodes"][:2]) - {cell.ports[0]})
+    found = sorted(coupled & gates)
+    if len(found) != 1:
+        raise TrimError(f"mixer_load holds {len(found)} gates coupled to its input")
+    return found[0]
+
+
 # DECKS
 TONE_TEXT = ("7.2g", "7.3g")
 
@@ -224,7 +260,7 @@ def source_amplitude(pin_dbm=PIN_DBM):
     return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def circuit_text(netlist, defined, inductors, wire_parameters, amplitude):
+def circuit_text(netlist, defined, inductors, wire_parameters, amplitude, gate):
     includes = [netlist]
     for cell, path in (("inductor", "circuits/inductor.sp"), ("wire_load", "circuits/wire_load.sp"),
                        ("mixer_load", "benches/mixer_load.sp")):
@@ -244,7 +280,8 @@ Vls ls_return 0 dc 0
 XL2 x y inductor l={inductors['l2']:.6g}
 XLd ld_return y inductor l={inductors['ld']:.6g}
 Vld ld_return vdd dc 0
-XLo out 0 inductor l={inductors['lo']:.6g}
+XLo out lo_return inductor l={inductors['lo']:.6g}
+Vlo lo_return 0 dc 0
 Xwire s x y out 0 wire_load {wire_parameters}
 Xmixer out vddm 0 mixer_load
 
@@ -257,6 +294,10 @@ Rsource tone2 rfin {SOURCE_OHMS:g}
 Iport_a x s dc 0 ac 0
 Iport_b x 0 dc 0 ac 0
 Iport_m y out dc 0 ac 0
+Iport_o out 0 dc 0 ac 0
+
+* MIXER GATE, moved through its bias resistor when its charge is measured
+Imixer 0 xmixer.{gate} dc 0
 
 * FORCING OF VPD, open unless M1b is swept
 Vforce force ld_return dc 0
@@ -274,7 +315,7 @@ def set_code(code, vdd):
     return [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1):.6g}" for bit in range(4)]
 
 
-def characterisation_control(probes, codes, default, vdd):
+def characterisation_control(probes, codes, default, vdd, gate):
     nodes = node_expressions(probes)
     ids = {port: probe.name for port, probe in probes.items()}
     lines = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
@@ -312,11 +353,26 @@ def characterisation_control(probes, codes, default, vdd):
         # ngspice slows as plots pile up
         lines.append("destroy all")
 
-    lines += ["* M1A GRID AND M2"] + set_code(default, vdd) + [f"save all {ids['a']} {ids['m']}",
+    # M2's drain capacitance is its intrinsic part, the gate overlap and the junction
+    drain = " ".join(probes["m"].quantity(label) for label in DRAIN_CHARGE)
+    lines += ["* M1A GRID, M2 GRID AND THE DRAIN CHARGE"] + set_code(default, vdd) + [
+              f"save all {ids['a']} {ids['m']} {drain}",
               "dc vls {} {} {} vld {} {} {}".format(*SOURCE_SWEEP, *DRAIN_SWEEP),
               f"wrdata m1a.txt v(s) v(x) {nodes['ga']} {ids['a']}",
-              "dc vld {} {} {}".format(*M2_SWEEP),
-              f"wrdata m2.txt v(y) {nodes['gm']} {ids['m']}",
+              "dc vld {} {} {} vlo {} {} {}".format(*M2_SOURCE_SWEEP, *M2_DRAIN_SWEEP),
+              f"wrdata m2.txt v(y) v(out) {nodes['gm']} {ids['m']}",
+              "dc vlo {} {} {}".format(*OUT_SWEEP),
+              f"wrdata out.txt v(out) {drain}"]
+
+    # The mixer's input capacitance at each level of its gate is read from the admittance at out.
+    lines += ["* MIXER INPUT CHARGE", "dc imixer {:.6g} {:.6g} {:.6g}".format(*MIXER_CURRENTS),
+              f"wrdata mixer.txt v(xmixer.{gate})", "destroy all",
+              "alter @vtone1[acmag] = 0", "alter @iport_o[acmag] = 1"]
+    for index, current in enumerate(mixer_currents()):
+        lines += [f"alter imixer dc = {current:.6g}", f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}",
+                  f"let mixer{index}_r = real(v(out))", f"let mixer{index}_i = imag(v(out))",
+                  f"print mixer{index}_r mixer{index}_i", "destroy all"]
+    lines += ["alter imixer dc = 0", "alter @iport_o[acmag] = 0", "alter @vtone1[acmag] = 1",
               "echo characterisation done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -390,17 +446,20 @@ def network_of(found, code, labels):
 
 @dataclass
 class Devices:
+    """Currents of M1a, M1b and M2, and the charge at out, as power series."""
     m1a: fit.Polynomial2
     m1b: fit.Polynomial
-    m2: fit.Polynomial
+    m2: fit.Polynomial2
+    charge: fit.Polynomial
 
 
 def controlling(voltages):
-    """Controlling voltages of the three devices from node phasors or waveforms."""
+    """Controlling voltages of the devices and of the charge at out, from phasors or waveforms."""
     return {
         "a": (voltages["s"] - voltages["ga"], voltages["x"] - voltages["ga"]),
         "b": (voltages["gb"],),
-        "m": (voltages["y"] - voltages["gm"],),
+        "m": (voltages["y"] - voltages["gm"], voltages["out"] - voltages["gm"]),
+        "o": (voltages["out"],),
     }
 
 
@@ -418,15 +477,23 @@ def fit_devices(op, network, sweeps, amplitude, order=ORDER):
                    (op["s"] - op["ga"], op["x"] - op["ga"]), swing["a"], ORDER_GRID, "M1a")
     diagonal = sweeps["m1b"]
     m1b = fit.fit1(diagonal[:, 0], diagonal[:, 2], op["gb"], swing["b"][0], order, "M1b")
-    line = sweeps["m2"]
-    m2 = fit.fit1(line[:, 0] - line[:, 1], line[:, 2], op["y"] - op["gm"], swing["m"][0], order, "M2")
+    grid = sweeps["m2"]
+    m2 = fit.fit2(grid[:, 0] - grid[:, 2], grid[:, 1] - grid[:, 2], grid[:, 3],
+                  (op["y"] - op["gm"], op["out"] - op["gm"]), swing["m"], M2_ORDER, "M2", M2_SOURCE_ORDER)
+    line = sweeps["out"]
+    capacitance = fit.fit1(line[:, 0], line[:, 1:].sum(axis=1), op["out"], swing["o"][0], CHARGE_ORDER,
+                           "out capacitance")
+    # The 1 pF coupling passes the mixer gate about 99% of out's swing, so its charge counts at out.
+    levels = sweeps["mixer"]
+    rest = levels[np.argmin(np.abs(levels[:, 0])), 1]
+    mixer = fit.fit1(levels[:, 1], levels[:, 2], rest, swing["o"][0], MIXER_ORDER, "mixer capacitance")
     # M1b is off at code 0, where its slope is leakage and may come out a few nS negative
-    signs = {"M1a": m1a.term(1, 0) < 0 < m1a.term(0, 1), "M2": m2.g1 > 0,
-             "M1b": m1b.g1 > -1e-3 * abs(m1a.term(1, 0))}
+    signs = {"M1a": m1a.term(1, 0) < 0 < m1a.term(0, 1), "M2": m2.term(0, 1) < 0 < m2.term(1, 0),
+             "M1b": m1b.g1 > -1e-3 * abs(m1a.term(1, 0)), "out capacitance": capacitance.coefficients[0] > 0}
     wrong = [name for name, right in signs.items() if not right]
     if wrong:
         raise TrimError(f"fitted slope of {', '.join(wrong)} runs against its expected sign")
-    return Devices(m1a, m1b, m2)
+    return Devices(m1a, m1b, m2, (capacitance + mixer).integral())
 
 
 # COMPOSITION
@@ -453,17 +520,26 @@ def waveform(phasors_by_bin):
 
 
 def currents(devices, voltages):
+    """Nonlinear parts of the device currents and of the charge at out, as waveforms."""
     drive = controlling(voltages)
     return {
         "a": devices.m1a.nonlinear(*drive["a"]),
         "b": devices.m1b.nonlinear(*drive["b"]),
         "m": devices.m2.nonlinear(*drive["m"]),
+        "o": devices.charge.nonlinear(*drive["o"]),
     }
 
 
 def phasors(signal, bins):
     spectrum = np.fft.rfft(signal) * 2 / BEAT_POINTS
     return {index: spectrum[index] for index in bins}
+
+
+def injected(devices, voltages, bins):
+    """Phasors of the currents into each port; the charge at out is differentiated bin by bin."""
+    found = {port: phasors(value, bins) for port, value in currents(devices, voltages).items()}
+    found["o"] = {b: 2j * math.pi * b * DIFFERENCE * value for b, value in found["o"].items()}
+    return found
 
 
 def compose(network, devices, amplitude, pin_dbm=PIN_DBM):
@@ -474,17 +550,20 @@ def compose(network, devices, amplitude, pin_dbm=PIN_DBM):
     voltages. The second pass evaluates the whole polynomials on both, so the cubic,
     the second-order interaction and the fifth-order terms all reach the products.
     M1a's current sits between s and x, so its cubic closes through the input loop.
+    M2's current follows its drain as well as its source, because out swings near
+    M2's saturation edge, and the charge at out (M2's drain and the mixer's input)
+    enters as a current from out to ground.
     """
     labels = list(network.h)
     first = {label: waveform({b: network.h[label] * amplitude for b in TONE_BINS}) for label in labels}
-    second_currents = {port: phasors(value, SECOND_BINS) for port, value in currents(devices, first).items()}
+    second_currents = injected(devices, first, SECOND_BINS)
     second = {label: waveform({b: sum(network.transimpedance(label, port, band) * second_currents[port][b]
                                       for port in PORTS)
                                for b, band in SECOND_BINS.items()}) for label in labels}
 
     total = {label: first[label] + second[label] for label in labels}
     bins = TONE_BINS + PRODUCT_BINS
-    third = {port: phasors(value, bins) for port, value in currents(devices, total).items()}
+    third = injected(devices, total, bins)
     out = {b: sum(network.transimpedance("out", port, "f0") * third[port][b] for port in PORTS) for b in bins}
     for b in TONE_BINS:
         out[b] += network.h["out"] * amplitude
@@ -541,19 +620,32 @@ def default_code():
     return int(match.group(1))
 
 
-def search(folder, title, probes, codes, vdd, amplitude, note):
+def search(folder, title, probes, codes, vdd, amplitude, gate, note):
     deck = folder / "trim_search.sp"
-    deck.write_text(title + characterisation_control(probes, codes, default_code(), vdd))
+    deck.write_text(title + characterisation_control(probes, codes, default_code(), vdd, gate))
     log = spice.run(deck, folder)
     check_log(log, deck.name, "characterisation done")
-    found = spice.values(log)
+    return analyse(folder, spice.values(log), probes, codes, amplitude, note)
 
-    sweeps = {"m1a": read_table(folder / "m1a.txt", 4), "m2": read_table(folder / "m2.txt", 3)}
+
+def mixer_table(folder, found):
+    """Mixer bias current, gate voltage and input capacitance seen from out, one row a level."""
+    currents = mixer_currents()
+    gate = read_table(folder / "mixer.txt", 1)[:, 0]
+    if gate.size != len(currents):
+        raise TrimError(f"mixer.txt holds {gate.size} levels, expected {len(currents)}")
+    admittance = np.array([-1 / complex_value(found, f"mixer{index}") for index in range(len(currents))])
+    return np.column_stack([currents, gate, admittance.imag / (2 * math.pi * FREQUENCY)])
+
+
+def analyse(folder, found, probes, codes, amplitude, note):
+    sweeps = {"m1a": read_table(folder / "m1a.txt", 4), "m2": read_table(folder / "m2.txt", 4),
+              "out": read_table(folder / "out.txt", len(DRAIN_CHARGE) + 1), "mixer": mixer_table(folder, found)}
     labels = list(node_expressions(probes))
     predicted = {}
     operating = {}
-    note("code  vpd (V)  |c1|  c1 (deg)  |gb/x|  |ga/s|  M1a g3 (A/V3)  M1b g3 (A/V3)  "
-         "predicted, low, high (dBm)")
+    note("code  vpd (V)  |c1|  c1 (deg)  |gb/x|  |ga/s|  M1a g3 (A/V3)  M1b g3 (A/V3)  M2 drain g3 (A/V3)  "
+         "out q3 (F/V2)  predicted, low, high (dBm)")
     for code in codes:
         keys = [f"op{code}_{label}" for label in labels]
         if not all(key in found for key in keys):
@@ -568,7 +660,8 @@ def search(folder, title, probes, codes, vdd, amplitude, note):
         c1 = network.h["x"] / network.h["s"]
         note(f"{code:4d}  {op['vpd']:.4f}  {abs(c1):5.3f}  {math.degrees(np.angle(c1)):7.1f}  "
              f"{abs(network.h['gb'] / network.h['x']):6.3f}  {abs(network.h['ga'] / network.h['s']):6.3f}  "
-             f"{devices.m1a.term(3, 0):+.4e}  {devices.m1b.g3:+.4e}  "
+             f"{devices.m1a.term(3, 0):+.4e}  {devices.m1b.g3:+.4e}  {devices.m2.term(0, 3):+.4e}  "
+             f"{devices.charge.coefficients[3]:+.4e}  "
              f"{prediction.iip3_dbm:7.2f} {prediction.low_dbm:7.2f} {prediction.high_dbm:7.2f}")
     return predicted, operating
 
@@ -628,13 +721,16 @@ def main(argv=None):
         # the same sample, and the two-tone run's operating point is compared with the
         # search's to make sure of it.
         circuit = folder / "trim_circuit.sp"
-        circuit.write_text(circuit_text(netlist, defined, inductors, wire_parameters, amplitude))
+        gate = mixer_gate(text if "mixer_load" in defined else (ROOT / "benches" / "mixer_load.sp").read_text())
+        circuit.write_text(circuit_text(netlist, defined, inductors, wire_parameters, amplitude, gate))
         title = f"trim bench, {corner}\n.include {header}\n.include {circuit}\n"
 
         vdd = supply(header)
-        predicted, operating = search(folder, title, probes, codes, vdd, amplitude, note)
+        predicted, operating = search(folder, title, probes, codes, vdd, amplitude, gate, note)
         code = best_code({c: v for c, v in predicted.items() if c != 0} or predicted)
-        note(f"picked code {code}, predicted {predicted[code]:.2f} dBm; search took {time.time() - started:.0f} s")
+        searched = resource.getrusage(resource.RUSAGE_CHILDREN)
+        note(f"picked code {code}, predicted {predicted[code]:.2f} dBm; search took {time.time() - started:.0f} s, "
+             f"ngspice CPU {searched.ru_utime + searched.ru_stime:.1f} s")
 
         tones = [code] + ([0] if corner == "tt" and code != 0 else [])
         if arguments.curve:

@@ -1,5 +1,7 @@
 # Post-distortion, attempt 2
 
+This note describes the second attempt. The search's composition and its pick at tt changed with attempt 3, which its own note covers.
+
 This is the second attempt at the specification's pd_improvement and nf rows. The first cut (16 um M1b) read 3.48 dB of improvement at tt and an NF of 7.43 dB at tt and 7.99 dB at ss_hot, because its M1b reached the IIP3 peak only at about 6 mS.
 
 ## Design

@@ -1,5 +1,7 @@
 # Order of the M1a fit
 
+This note describes the search before attempt 3. Since then M1b's sweep steps 20 mV and M2 is fitted over its source and drain, as the note on post-distortion attempt 3 describes.
+
 ## What failed
 With the M1a grid coarsened from 10 by 25 mV to 15 by 30 mV steps (source by drain), the least-squares fit of total order 7 in the two voltages (36 terms) no longer held. Its cubic term in the source voltage read -3.0 A/V^3 instead of -0.22 A/V^3 and jumped from code to code by up to 50%, because the window about each code's operating point took in a slightly different set of grid points. The predicted IIP3 moved by up to 1.2 dB between neighbouring codes.
 

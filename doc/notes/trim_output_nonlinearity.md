@@ -1,5 +1,7 @@
 # Output-node distortion missing from the trim composition
 
+This note describes the composition before attempt 3. The note on post-distortion attempt 3 covers the terms then added at the output node.
+
 The figures below are of the first cut. With the 3.5 um M1b of the second attempt the same missing term makes the search pick code 7 at tt, while the transistor two-tone rises up to code 15. The note on post-distortion attempt 2 covers it.
 
 ## What failed

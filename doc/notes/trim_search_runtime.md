@@ -1,5 +1,7 @@
 # Run time of the trim search
 
+This note describes the deck before attempt 3, which added a fourth AC port, the M2 grid and the runs for the charge at out (see the note on post-distortion attempt 3).
+
 ## What failed
 The first search deck ran 16 codes of operating point, DC sweep and AC in one ngspice process and took 46 s on a scratch core, against the 30 s that the CPU budget allows for 16 codes. Timing the pieces alone gave about 25 s, so the rest was ngspice itself: every analysis adds a plot that stays in memory, and later commands slowed as the plots piled up (37.6 s for the deck alone).
 
