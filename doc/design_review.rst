@@ -78,9 +78,39 @@ Severity is high where the failing case breaks a binding row outright, and mediu
      - Wire loads deleted from the core once it is drawn would leave the schematic IIP3 rows, which the specification binds on schematic transistors with wire loads, on ideal wires. X's wiring sets the size and phase of c1, so the trim code would suit the wrong circuit.
      - high
      - The wire-load estimates sit in their own subcircuit outside the core. Every schematic deck (two-tone, trim, mismatch) instantiates it, and only the LVS and extracted netlists leave it out. Its values follow the extraction once the core is drawn.
-     - circuits/wire_load.sp in the macro and in the trim deck
+     - circuits/wire_load.sp in the macro and in the trim deck; the c1 run in the runs behind the second review's cases (leaving the estimates out moves c1's phase from 7.8 to 13.7 degrees at tt)
    * - 14
      - The noise budget assumed R_out share^2 of 700 ohm while the gain budget implied 268 ohm. With 700 ohm the gain is 24 dB and the two-tone peak at out reaches 1.04 V, which takes M2 out of saturation at 1.08 V. With 268 ohm the output noise term grows to 0.52 and NF to 4.8 dB before any corner loss.
      - high
-     - One output load for gain, noise and swing, with M2's headroom and the mixer load checked at the resulting peak.
-     - sparam, noise and trim benches
+     - One output load for gain, noise and swing, with M2's headroom and the mixer load checked at the resulting peak. Ro of 350 ohm gives 16.9 to 17.5 dB of gain, NF of 4.9 dB at ss_hot and a two-tone peak of 0.55 V at out.
+     - sparam, noise and trim benches; the peak run in the runs behind the second review's cases (M2 keeps 0.33 V over Vdsat at ss_hot)
+
+Findings from the first cut
+---------------------------
+
+Three assumptions of the plan failed in simulation of the first cut. Each changed the design, and the design notes named in the last column hold the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - M1b in weak inversion adds to the third-order product instead of cancelling it. In the common-gate stage the second-order interaction through the input loop and the output stage make the net product compressive, so the only IIP3 peak lies past M1b's own g3 zero. A 16 um M1b reaches it at 6 mS, which took the NF to 7.4 dB at tt.
+     - high
+     - M1b is 3.5 um and works past its g3 zero at about 2 mS. The trim window sits above 0.7 V on a replica of one M1b finger with an offset segment.
+     - noise bench at every code and corner; trim bench (notes "M1b in weak inversion adds to the third-order product" and "Post-distortion, attempt 2")
+   * - 16
+     - The gm/ID tables give the intrinsic capacitance only. The plan's 400 um M1a really puts 300 fF at s and 209 fF at x, and the pi-network could not hold the NF at ss_hot.
+     - medium
+     - M1a is 300 um at 3 mA, sized from node admittances of the device alone.
+     - noise bench at ss_hot (note "Capacitance of the common-gate device")
+   * - 17
+     - A composition without the output node's distortion picked code 7 at tt, where the transistors favour code 15, and read 3.75 dB of improvement instead of 6.5 dB. M2's current over its drain voltage and the charge at out make the output stage's product.
+     - high
+     - M2 is fitted over its source and drain, and the charge at out (M2's drain and the mixer's input) enters the composition.
+     - trim bench at every corner (note "Post-distortion, attempt 3")

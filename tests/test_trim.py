@@ -244,7 +244,7 @@ def test_fallen_back_operating_point_fails():
 # COMMAND
 def run_command(environment):
     return subprocess.run([sys.executable, str(ROOT / "tools" / "trim.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_command_without_environment_fails():

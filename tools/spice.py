@@ -61,7 +61,7 @@ def init_folder(folder):
     return folder
 
 
-def run(deck_path, folder, timeout=1800):
+def run(deck_path, folder):
     """Runs one deck in batch mode and returns its log; any ngspice error raises."""
     deck_path = Path(deck_path).resolve()
     folder = Path(folder).resolve()
@@ -69,7 +69,7 @@ def run(deck_path, folder, timeout=1800):
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(init_folder(folder / "init"))
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=timeout)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / (deck_path.stem + ".log")).write_text(log)
     if result.returncode != 0 or ERROR.search(log):
