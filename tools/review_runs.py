@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
-BLOCKS = ("noolin.sp", "noolin_core.sp", "inductor.sp", "wire_load.sp", "cg_stage.sp", "pd_aux.sp",
-          "folded_cascode.sp", "bias_gen.sp", "trim_dac.sp")
 WIRE_INSTANCE = "Xwire s x y out vss wire_load"
 
 TOP = """{title}
@@ -52,9 +50,7 @@ print out_peak m2_vsd_min
 
 
 def copy_macro(folder, wires=True):
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in BLOCKS:
-        shutil.copy(ROOT / "circuits" / name, folder / name)
+    shutil.copytree(ROOT / "circuits", folder, dirs_exist_ok=True)
     if not wires:
         macro = (folder / "noolin.sp").read_text()
         if WIRE_INSTANCE not in macro:
