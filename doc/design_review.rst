@@ -78,12 +78,12 @@ Severity is high where the failing case breaks a binding row outright, and mediu
      - Wire loads deleted from the core once it is drawn would leave the schematic IIP3 rows, which the specification binds on schematic transistors with wire loads, on ideal wires. X's wiring sets the size and phase of c1, so the trim code would suit the wrong circuit.
      - high
      - The wire-load estimates sit in their own subcircuit outside the core. Every schematic deck (two-tone, trim, mismatch) instantiates it, and only the LVS and extracted netlists leave it out. Its values follow the extraction once the core is drawn.
-     - circuits/wire_load.sp in the macro and in the trim deck; the c1 run in the runs behind the second review's cases (leaving the estimates out moves c1's phase from 7.8 to 13.7 degrees at tt)
+     - circuits/wire_load.sp in the macro and in the trim deck; the c1 run in the runs behind the second review's cases (leaving the estimates out moves c1's phase from 7.5 to 13.3 degrees at tt)
    * - 14
      - The noise budget assumed R_out share^2 of 700 ohm while the gain budget implied 268 ohm. With 700 ohm the gain is 24 dB and the two-tone peak at out reaches 1.04 V, which takes M2 out of saturation at 1.08 V. With 268 ohm the output noise term grows to 0.52 and NF to 4.8 dB before any corner loss.
      - high
-     - One output load for gain, noise and swing, with M2's headroom and the mixer load checked at the resulting peak. Ro of 350 ohm gives 16.9 to 17.5 dB of gain, NF of 4.9 dB at ss_hot and a two-tone peak of 0.55 V at out.
-     - sparam, noise and trim benches; the peak run in the runs behind the second review's cases (M2 keeps 0.33 V over Vdsat at ss_hot)
+     - One output load for gain, noise and swing, with M2's headroom and the mixer load checked at the resulting peak. Ro of 350 ohm gives 16.9 to 17.5 dB of gain, NF of 4.9 dB at ss_hot and a two-tone peak of 0.54 V at out.
+     - sparam, noise and trim benches; the peak run in the runs behind the second review's cases (M2 keeps 0.34 V over Vdsat at ss_hot)
 
 Findings from the first cut
 ---------------------------

@@ -8,8 +8,8 @@ AC at 7.25 GHz, tt, v(x)/v(s).
 
 | wire loads | magnitude | phase (degrees) |
 |---|---|---|
-| with | 3.651 | 7.8 |
-| without | 3.708 | 13.7 |
+| with | 3.549 | 7.5 |
+| without | 3.604 | 13.3 |
 
 ## M2 at the peak of the -20 dBm two-tone
 
@@ -17,6 +17,6 @@ Tones at 7.2 and 7.3 GHz, read from 4 to 14 ns.
 
 | corner | peak at out (V) | least Vsd of M2 (V) | Vdsat of M2 (V) | margin (V) |
 |---|---|---|---|---|
-| ss_hot | 0.553 | 0.626 | 0.297 | 0.329 |
-| ss_cold | 0.532 | 0.647 | 0.220 | 0.427 |
-| ff_cold | 0.528 | 0.868 | 0.286 | 0.582 |
+| ss_hot | 0.540 | 0.636 | 0.297 | 0.339 |
+| ss_cold | 0.518 | 0.658 | 0.220 | 0.438 |
+| ff_cold | 0.509 | 0.884 | 0.286 | 0.598 |
