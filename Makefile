@@ -3,15 +3,21 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all tables check test signoff sim clean review-runs
+.PHONY: all tables gds check test signoff sim clean review-runs
 
-all: tables
+all: tables gds
 
 # GM/ID TABLES
 tables: build/gmid/nmos_l130.csv
 
 build/gmid/nmos_l130.csv: tools/gmid.py tools/spice.py
 	$(PYTHON) tools/gmid.py --corner tt --out build/gmid
+
+# LAYOUT
+gds: build/gds/noolin_core.gds
+
+build/gds/noolin_core.gds: layout/noolin_core.py layout/pcells.py
+	$(PYTHON) layout/noolin_core.py --out $@
 
 # CHECKS
 check: test signoff

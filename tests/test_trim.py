@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 import fit  # noqa: E402
+import review_runs  # noqa: E402
 import trim  # noqa: E402
 
 LABELS = ("s", "x", "y", "out", "vpd", "ga", "gb", "gm")
@@ -171,29 +172,59 @@ def test_code_bits_in_order(code, levels):
 
 
 # NETLIST READING
-def test_devices_and_gates_are_found():
-    probes = trim.hierarchy(trim.expand(CASES / "trim_core.sp"))
-    assert probes["a"].name == "@n.xcore.xinput.xm1a.nsg13_lv_nmos[ids]"
-    assert probes["a"].gate == "xcore.xinput.gate"
-    assert probes["b"].gate == "xcore.xaux.gate"
-    assert probes["m"].name == "@n.xcore.xcascode.xm2.nsg13_lv_pmos[ids]"
-    assert probes["m"].gate == "xcore.vb2"
+def test_gate_nets_of_the_schematic():
+    gates = trim.gate_nets(trim.expand(CASES / "trim_core_schematic.sp"))
+    assert gates == {"ga": "xcore.vb1", "gb": "xcore.xpd.gate", "gm": "xcore.vb2"}
 
 
-def test_two_candidates_fail():
-    with pytest.raises(trim.TrimError, match="candidates"):
-        trim.hierarchy(trim.expand(CASES / "trim_core_two_m1b.sp"))
+def test_gate_nets_of_the_flat_extraction():
+    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
+    assert gates == {"ga": "xcore.vb1", "gb": "xcore.xpd_gate", "gm": "xcore.vb2"}
+
+
+def test_renamed_block_fails():
+    # trim_core.sp calls the post-distortion block Xaux, so neither spelling of xpd.gate is there
+    with pytest.raises(trim.TrimError, match="neither of xcore.xpd.gate and xcore.xpd_gate"):
+        trim.gate_nets(trim.expand(CASES / "trim_core.sp"))
+
+
+def test_both_spellings_fail():
+    with pytest.raises(trim.TrimError, match="xcore.xpd.gate and xcore.xpd_gate of"):
+        trim.gate_nets(trim.expand(CASES / "trim_core_both.sp"))
+
+
+def test_missing_core_net_fails():
+    text = (CASES / "trim_core_flat.sp").read_text().replace("vb2", "vbias2")
+    with pytest.raises(trim.TrimError, match="xcore.vb2"):
+        trim.gate_nets(text)
 
 
 def test_core_missing_fails():
     with pytest.raises(trim.TrimError, match="noolin_core"):
-        trim.hierarchy(".subckt cg_stage s x vb1 vss\n.ends cg_stage\n")
+        trim.gate_nets(".subckt cg_stage s x vb1 vss\n.ends cg_stage\n")
+
+
+def test_nodes_of_every_element_kind():
+    cells = trim.subcircuits(".subckt cell a b\nR1 a n1 1k\nC1 n1 n2 1f\nM1 d g s bulk nch w=1u\n"
+                             "X1 n3 n4 sub w=2u\n.ends cell\n")
+    assert cells["cell"].nodes == {"a", "b", "n1", "n2", "d", "g", "s", "bulk", "n3", "n4"}
 
 
 def test_inductors_read_from_the_macro():
     inductors, wire = trim.macro_parts(CASES / "trim_macro.sp")
     assert inductors == pytest.approx({"ls": 1.1e-9, "l2": 0.9e-9, "ld": 2.2e-9, "lo": 3.3e-9})
-    assert wire == ""
+    assert wire == "Xwire s x y out 0 wire_load"
+
+
+def test_macro_without_wire_load():
+    inductors, wire = trim.macro_parts(CASES / "trim_macro_no_wire.sp")
+    assert inductors["lo"] == pytest.approx(3.3e-9)
+    assert wire is None
+
+
+def test_wire_load_on_a_net_that_the_deck_lacks_fails():
+    with pytest.raises(trim.TrimError, match="xcore_tap"):
+        trim.macro_parts(CASES / "trim_macro_wire_inside.sp")
 
 
 def test_missing_inductor_fails():
@@ -450,18 +481,213 @@ def test_mixer_levels_span_zero():
 
 
 # DECK TEXT
+INDUCTORS = {"ls": 1e-9, "l2": 1e-9, "ld": 1e-9, "lo": 1e-8}
+
+
 def test_deck_moves_out_and_the_mixer_gate():
-    circuit = trim.circuit_text(CASES / "trim_core.sp", {"noolin_core"}, {"ls": 1e-9, "l2": 1e-9, "ld": 1e-9, "lo": 1e-8},
-                                "", trim.source_amplitude(), "gate")
+    circuit = trim.circuit_text(CASES / "trim_core_schematic.sp", {"noolin_core"}, INDUCTORS,
+                                "Xwire s x y out 0 wire_load", trim.source_amplitude(), "gate")
     assert "XLo out lo_return inductor" in circuit and "Vlo lo_return 0 dc 0" in circuit
     assert "Iport_o out 0 dc 0 ac 0" in circuit
     assert "Imixer 0 xmixer.gate dc 0" in circuit
-    probes = trim.hierarchy(trim.expand(CASES / "trim_core.sp"))
-    control = trim.characterisation_control(probes, [0, 5], 5, 1.2, "gate")
-    assert control.count("ac lin 1 ") == len(trim.mixer_currents())
+    gates = trim.gate_nets(trim.expand(CASES / "trim_core_schematic.sp"))
+    control = trim.characterisation_control(gates, [0, 5], 5, 1.2, "gate")
+    assert control.count("ac lin 1 ") == len(trim.mixer_currents()) + 2 * len(trim.out_levels())
     assert control.count("ac lin 3 ") == 2 * (1 + len(trim.PORTS))
-    assert "@n.xcore.xcascode.xm2.nsg13_lv_pmos[cjd]" in control
     assert control.rindex("alter imixer dc = 0") > control.index("print mixer12_r")
+    assert control.rindex("alter vlo dc = 0") < control.index("dc imixer")
+
+
+def test_deck_reads_nets_and_return_sources_only():
+    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
+    control = trim.characterisation_control(gates, [0, 5], 5, 1.2, "gate")
+    assert "@" not in control.replace("@vtone1", "").replace("@iport_", "")
+    assert "wrdata m1b_5.txt v(xcore.xpd_gate) v(x) i(vld) i(vforce) i(vls) i(vlo)" in control
+    assert "wrdata m1a.txt v(s) v(x) v(xcore.vb1) i(vls)" in control
+    assert "wrdata m2.txt v(y) v(out) v(xcore.vb2) i(vld) i(vforce) i(vls)" in control
+    # the sweep with M1b off runs at code 0, ahead of the codes
+    off = control.index("wrdata m1b_off.txt")
+    assert control.rindex("alter vcode3 dc = 0", 0, off) > control.rfind("alter vcode3 dc = 1.2", 0, off)
+    assert off < control.index("* CODE 0")
+
+
+@pytest.mark.parametrize("wire", ["Xwire s x y out 0 wire_load", None])
+def test_deck_with_or_without_wire_load(wire):
+    circuit = trim.circuit_text(CASES / "trim_core_schematic.sp", {"noolin_core"}, INDUCTORS, wire,
+                                trim.source_amplitude(), "gate")
+    assert ("wire_load.sp" in circuit) == (wire is not None)
+    assert ("Xwire s x y out 0 wire_load" in circuit) == (wire is not None)
+
+
+# CURRENTS AT THE RETURN SOURCES
+def m1b_sweeps(m1b, ro_share=0.0, drop=1.2, m2_slope=0.03, m1a_slope=4e-3):
+    """Sweeps forced and off, with M1b's current through Ld and L2 moving x, M1a and M2.
+
+    Source currents follow ngspice's sign: Vld carries Ld's current negative, Vls and Vlo positive.
+    """
+    gate = np.arange(-0.36, 0.3601, 0.02) + 0.8
+    x_off = gate + 0.4
+    tables = {}
+    for name, current in (("forced", m1b(gate)), ("off", np.zeros_like(gate))):
+        x = x_off - drop * current
+        m1a = 2.9e-3 + m1a_slope * (x - 1.2)
+        m2 = 3.5e-3 - m2_slope * drop * current
+        lo = m2 * (1 - ro_share)
+        force = np.full_like(gate, 2e-6 if name == "forced" else 0.0)
+        ld = -(m1a + current + m2 - force)
+        tables[name] = np.column_stack([gate, x, ld, force, m1a, lo])
+    return tables["forced"], tables["off"], gate
+
+
+def test_m1b_current_is_the_difference_of_the_sweeps():
+    law = lambda gate: 1e-4 * np.exp((gate - 0.8) / 0.1) - 0.02 * (gate - 0.8) ** 3
+    forced, off, gate = m1b_sweeps(law)
+    table = trim.m1b_table(forced, off)
+    assert table[:, 0] == pytest.approx(gate)
+    assert table[:, 2] == pytest.approx(law(gate), rel=1e-9, abs=1e-15)
+
+
+def test_ro_share_of_m2_leaves_a_small_error():
+    law = lambda gate: 1e-4 * np.exp((gate - 0.8) / 0.1)
+    forced, off, gate = m1b_sweeps(law, ro_share=0.017)
+    table = trim.m1b_table(forced, off)
+    assert np.max(np.abs(table[:, 2] / law(gate) - 1)) < 1e-3
+
+
+def test_m1b_off_gives_no_current():
+    forced, off, _ = m1b_sweeps(lambda gate: np.zeros_like(gate))
+    assert np.max(np.abs(trim.m1b_table(forced, off)[:, 2])) < 1e-15
+
+
+def test_swapped_m1b_sweeps_change_sign():
+    law = lambda gate: 1e-4 * np.exp((gate - 0.8) / 0.1)
+    forced, off, gate = m1b_sweeps(law)
+    assert trim.m1b_table(off, forced)[:, 2] == pytest.approx(-law(gate), rel=1e-9, abs=1e-15)
+
+
+def test_m1b_sweeps_at_different_drains_fail():
+    forced, off, _ = m1b_sweeps(lambda gate: np.zeros_like(gate))
+    off[:, 1] += 0.05
+    with pytest.raises(trim.TrimError, match="mV at x"):
+        trim.m1b_table(forced, off)
+
+
+def test_m1b_sweeps_of_unequal_length_fail():
+    forced, off, _ = m1b_sweeps(lambda gate: np.zeros_like(gate))
+    with pytest.raises(trim.TrimError, match="pair up"):
+        trim.m1b_table(forced, off[:-1])
+
+
+def test_m2_current_is_ld_less_ls():
+    source, drain = np.meshgrid(np.linspace(1.0, 1.4, 5), np.linspace(-1.0, 1.0, 21))
+    source, drain = source.ravel(), drain.ravel()
+    m2 = 3.5e-3 + 0.03 * (source - 1.2) - 1e-3 * drain
+    m1a = 2.9e-3 + 4e-3 * (source - 1.2)
+    raw = np.column_stack([source, drain, np.full_like(source, 0.3), -(m2 + m1a), np.zeros_like(source), m1a])
+    table = trim.m2_table(raw)
+    assert table[:, :3] == pytest.approx(raw[:, :3])
+    assert table[:, 3] == pytest.approx(m2, rel=1e-12)
+
+
+def test_m2_grid_of_wrong_width_fails():
+    with pytest.raises(trim.TrimError, match="columns"):
+        trim.m2_table(np.zeros((30, 4)))
+
+
+# CHARGE AT OUT
+def port_voltages(admittance):
+    """Voltages of out and y under ports o and m, for a two-port admittance in the order (out, y)."""
+    impedance = np.linalg.inv(np.array(admittance))
+    by_o = impedance @ np.array([-1.0, 0.0])
+    by_m = impedance @ np.array([1.0, -1.0])
+    return by_o[0], by_o[1], by_m[0], by_m[1]
+
+
+def test_admittance_with_y_held():
+    admittance = [[3e-3 + 2.5e-3j, -1e-3 - 0.4e-3j], [-3e-2 + 0.2e-3j, 4e-2 - 8e-3j]]
+    held = trim.held_admittance(*port_voltages(admittance))
+    assert held == pytest.approx(admittance[0][0], rel=1e-9)
+    # the admittance with y left free differs, so a one-port reading would be caught
+    out_o = port_voltages(admittance)[0]
+    assert abs(-1 / out_o - admittance[0][0]) > 0.05 * abs(admittance[0][0])
+
+
+def out_run(tmp_path, levels, inductance=1e-8):
+    """Capacitance at out of 45 fF + 10 fF/V besides Lo, behind M2 and a resonant y."""
+    omega = 2 * math.pi * trim.FREQUENCY
+    found = {}
+    rows = ""
+    for index, level in enumerate(trim.out_levels()):
+        capacitance = 45e-15 + 10e-15 * level
+        own = 2.5e-3 + 1j * (omega * capacitance - 1 / (omega * inductance))
+        gds = 1e-3 * (1 + level)
+        admittance = [[own + gds, -gds - 0.03], [-gds, gds + 0.03 + 2e-3 - 1e-3j]]
+        values = port_voltages(admittance)
+        for (port, label), value in zip([("o", "out"), ("o", "y"), ("m", "out"), ("m", "y")], values):
+            found[f"level{index}_{port}_{label}_r"], found[f"level{index}_{port}_{label}_i"] = value.real, value.imag
+        if index < levels:
+            rows += f" {level:.6e} {level + 0.002:.6e}\n"
+    (tmp_path / "out.txt").write_text(" v-sweep v(out)\n" + rows)
+    return found
+
+
+def test_capacitance_at_out_is_read_besides_lo(tmp_path):
+    found = out_run(tmp_path, len(trim.out_levels()))
+    table = trim.out_table(tmp_path, found, 1e-8)
+    levels = np.array(trim.out_levels())
+    assert table[:, 0] == pytest.approx(levels + 0.002)
+    assert table[:, 1] == pytest.approx(45e-15 + 10e-15 * levels, rel=1e-9)
+
+
+def test_wrong_lo_shifts_the_capacitance(tmp_path):
+    found = out_run(tmp_path, len(trim.out_levels()))
+    table = trim.out_table(tmp_path, found, 2e-8)
+    assert np.all(table[:, 1] < 45e-15 + 10e-15 * np.array(trim.out_levels()) - 10e-15)
+
+
+def test_missing_out_level_fails(tmp_path):
+    found = out_run(tmp_path, len(trim.out_levels()) - 1)
+    with pytest.raises(trim.TrimError, match="levels"):
+        trim.out_table(tmp_path, found, 1e-8)
+
+
+def test_unprinted_out_admittance_fails(tmp_path):
+    found = out_run(tmp_path, len(trim.out_levels()))
+    del found["level7_m_y_r"]
+    with pytest.raises(trim.TrimError, match="printed no level7_m_y"):
+        trim.out_table(tmp_path, found, 1e-8)
+
+
+def test_out_levels_span_zero():
+    levels = trim.out_levels()
+    assert min(abs(level) for level in levels) < 1e-12
+    assert levels[0] < 0 < levels[-1]
+
+
+# REVIEW RUNS
+def test_review_runs_find_the_wire_load():
+    assert review_runs.has_wires((CASES / "trim_macro.sp").read_text())
+    assert not review_runs.has_wires((CASES / "trim_macro_no_wire.sp").read_text())
+
+
+def test_review_runs_two_wire_loads_fail():
+    text = (CASES / "trim_macro.sp").read_text().replace("Xwire s x y out vss wire_load",
+                                                         "Xwire s x y out vss wire_load\nXwire2 s x y out vss wire_load")
+    with pytest.raises(trim.spice.SimulationError, match="more than one"):
+        review_runs.has_wires(text)
+
+
+@pytest.mark.parametrize("name, wires", [("trim_macro.sp", False), ("trim_macro.sp", True),
+                                         ("trim_macro_no_wire.sp", False), ("trim_macro_no_wire.sp", True)])
+def test_review_runs_copy_with_or_without_wire_load(tmp_path, monkeypatch, name, wires):
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / "circuits" / "noolin.sp").write_text((CASES / name).read_text())
+    monkeypatch.setattr(review_runs, "ROOT", root)
+    review_runs.copy_macro(tmp_path / "copy", wires)
+    copied = (tmp_path / "copy" / "noolin.sp").read_text()
+    assert review_runs.has_wires(copied) == (wires and name == "trim_macro.sp")
+    assert "XLo out vss inductor" in copied
 
 
 def test_still_gate_gets_a_full_fit():

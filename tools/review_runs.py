@@ -1,4 +1,5 @@
 import argparse
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
-WIRE_INSTANCE = "Xwire s x y out vss wire_load"
+WIRE_INSTANCE = re.compile(r"^\s*x\S*\s[^;\n]*\bwire_load\b.*$", re.I | re.M)
 
 TOP = """{title}
 {header}
@@ -49,13 +50,22 @@ print out_peak m2_vsd_min
 .endc"""
 
 
+def has_wires(macro_text):
+    found = WIRE_INSTANCE.findall(macro_text)
+    if len(found) > 1:
+        raise spice.SimulationError("the macro holds more than one wire-load instance")
+    return bool(found)
+
+
 def copy_macro(folder, wires=True):
+    """Copy of circuits/ in folder, with the macro's wire-load instance left out unless wires is set.
+
+    A macro without the instance is copied as it is in either case.
+    """
     shutil.copytree(ROOT / "circuits", folder, dirs_exist_ok=True)
-    if not wires:
-        macro = (folder / "noolin.sp").read_text()
-        if WIRE_INSTANCE not in macro:
-            raise spice.SimulationError("the macro has no wire-load instance to leave out")
-        (folder / "noolin.sp").write_text(macro.replace(WIRE_INSTANCE, "* wire loads left out"))
+    macro = (folder / "noolin.sp").read_text()
+    if not wires and has_wires(macro):
+        (folder / "noolin.sp").write_text(WIRE_INSTANCE.sub("* wire loads left out", macro))
 
 
 def simulate(folder, title, corner, body, names):
@@ -76,8 +86,10 @@ def main():
     out = Path(args.out).resolve()
 
     # C1 WITH AND WITHOUT WIRE LOADS
+    # Once the estimates have left the macro, only the run without them is made.
+    estimates = has_wires((ROOT / "circuits" / "noolin.sp").read_text())
     c1 = {}
-    for label, wires in (("with", True), ("without", False)):
+    for label, wires in ((("with", True),) if estimates else ()) + (("without", False),):
         folder = out / f"c1_{label}"
         copy_macro(folder, wires)
         c1[label] = simulate(folder, "c1 at 7.25 GHz", "tt", C1_BODY, ("c1_magnitude", "c1_degrees"))
@@ -97,7 +109,8 @@ def main():
         "",
         "## c1 with and without the wire-load estimates",
         "",
-        "AC at 7.25 GHz, tt, v(x)/v(s).",
+        "AC at 7.25 GHz, tt, v(x)/v(s)." + ("" if estimates else
+                                            " The macro holds no wire-load estimates, so only the run without them is made."),
         "",
         "| wire loads | magnitude | phase (degrees) |",
         "|---|---|---|",

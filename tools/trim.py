@@ -42,21 +42,34 @@ M2_SOURCE_SWEEP = (-0.2, 0.2, 0.04)
 M2_DRAIN_SWEEP = (-1.0, 1.0, 0.1)
 OUT_SWEEP = (-1.0, 1.0, 0.05)
 MIXER_CURRENTS = (-90e-6, 90e-6, 15e-6)
+# Sweeps of M1b forced and of M1b off must meet at the same drain voltage to within this
+DRAIN_DRIFT = 0.01
 
 PORTS = ("a", "b", "m", "o")
-DRAIN_CHARGE = ("cdd", "cgdol", "cjd")
 FREQUENCIES = {"fd": DIFFERENCE, "f0": FREQUENCY, "f2": SECOND}
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 INDUCTOR_ENDS = {"ls": {"s", "vss"}, "l2": {"x", "y"}, "ld": {"vdd", "y"}, "lo": {"out", "vss"}}
+CORE = "xcore"
+# Gate nets of M1a, M1b and M2 by their path inside noolin_core
+GATES = {"ga": "vb1", "gb": "xpd.gate", "gm": "vb2"}
+DECK_NETS = {"rfin", "s", "x", "y", "out", "vpd", "vdd", "0"}
+RETURNS = "i(vld) i(vforce) i(vls) i(vlo)"
 
 
 class TrimError(RuntimeError):
     pass
 
 
-def mixer_currents():
-    start, stop, step = MIXER_CURRENTS
+def steps(start, stop, step):
     return [round(start + step * index, 12) for index in range(round((stop - start) / step) + 1)]
+
+
+def mixer_currents():
+    return steps(*MIXER_CURRENTS)
+
+
+def out_levels():
+    return steps(*OUT_SWEEP)
 
 
 # NETLIST READING
@@ -111,6 +124,22 @@ class Subcircuit:
     ports: list
     instances: list = field(default_factory=list)
     parameters: dict = field(default_factory=dict)
+    nodes: set = field(default_factory=set)
+
+
+def element_nodes(words):
+    """Nets of one element line, by the element's letter."""
+    positional = []
+    for word in words:
+        if "=" in word or word == "params:":
+            break
+        positional.append(word)
+    kind = positional[0][0]
+    if kind == "x":
+        return positional[1:-1]
+    if kind in "meg":
+        return positional[1:5]
+    return positional[1:3]
 
 
 def instance(line):
@@ -138,7 +167,7 @@ def subcircuits(text):
                 if "=" in word or word == "params:":
                     break
                 ports.append(word)
-            current = Subcircuit(words[1], ports)
+            current = Subcircuit(words[1], ports, nodes=set(ports))
         elif words[0] == ".ends":
             if current is None:
                 raise TrimError(".ends without .subckt")
@@ -147,8 +176,10 @@ def subcircuits(text):
         elif words[0] == ".param":
             target = current or top
             target.parameters.update(word.split("=", 1) for word in words[1:] if "=" in word)
-        elif words[0].startswith("x"):
-            (current or top).instances.append(instance(line))
+        elif not words[0].startswith("."):
+            (current or top).nodes.update(element_nodes(words))
+            if words[0].startswith("x"):
+                (current or top).instances.append(instance(line))
     found[""] = top
     return found
 
@@ -160,55 +191,46 @@ def resolve(value, parameters):
     return number(value)
 
 
-@dataclass
-class Probe:
-    name: str
-    device: str
-    gate: str
+def net_name(cells, path):
+    """ngspice name of a net inside noolin_core, spelt as the netlist holds it.
 
-    def quantity(self, label):
-        return self.name.replace("[ids]", f"[{label}]")
-
-
-def hierarchy(netlist_text):
-    """ngspice names of M1a, M1b and M2 and of their gates, inside the core instance xcore."""
-    cells = subcircuits(netlist_text)
+    The schematic keeps the hierarchy (xcore.xpd.gate), the flat extraction joins the
+    path with underscores (xcore.xpd_gate).
+    """
     if "noolin_core" not in cells:
         raise TrimError("netlist holds no noolin_core")
     core = cells["noolin_core"]
-    core_ports = dict(zip(core.ports, ["rfin", "s", "x", "y", "out", "vpd", "vdd", "0",
-                                       "code0", "code1", "code2", "code3"]))
+    *blocks, local = path.split(".")
+    cell = core
+    for block in blocks:
+        found = [item for item in cell.instances if item["name"] == block]
+        if len(found) != 1 or found[0]["model"] not in cells:
+            cell = None
+            break
+        cell = cells[found[0]["model"]]
+    spellings = set()
+    if cell is not None and local in cell.nodes:
+        spellings.add(f"{CORE}.{path}")
+    flat = path.replace(".", "_")
+    if flat in core.nodes:
+        spellings.add(f"{CORE}.{flat}")
+    if len(spellings) != 1:
+        raise TrimError(f"netlist holds {' and '.join(sorted(spellings)) or 'neither'} of "
+                        f"{CORE}.{path} and {CORE}.{flat}")
+    return spellings.pop()
 
-    def net(local, path, mapping):
-        return mapping.get(local, f"{path}.{local}")
 
-    def find(cell_name, kind, test):
-        blocks = [i for i in core.instances if i["model"] == cell_name]
-        if len(blocks) != 1:
-            raise TrimError(f"noolin_core holds {len(blocks)} instances of {cell_name}")
-        block = blocks[0]
-        cell = cells.get(cell_name)
-        if cell is None:
-            raise TrimError(f"netlist holds no {cell_name}")
-        path = f"xcore.{block['name']}"
-        outer = {port: net(node, "xcore", core_ports) for port, node in zip(cell.ports, block["nodes"])}
-        devices = [i for i in cell.instances if i["model"] == kind and test(dict(zip("dgsb", i["nodes"])), cell.ports)]
-        if len(devices) != 1:
-            raise TrimError(f"{cell_name} holds {len(devices)} candidates for its RF device")
-        device = devices[0]
-        terminals = dict(zip("dgsb", device["nodes"]))
-        return Probe(f"@n.{path}.{device['name']}.n{kind}[ids]", f"{path}.{device['name']}",
-                     net(terminals["g"], path, outer))
-
-    return {
-        "a": find("cg_stage", "sg13_lv_nmos", lambda t, p: t["s"] == p[0] and t["d"] == p[1]),
-        "b": find("pd_aux", "sg13_lv_nmos", lambda t, p: t["d"] == p[0] and t["s"] == p[2]),
-        "m": find("folded_cascode", "sg13_lv_pmos", lambda t, p: t["s"] == p[0] and t["d"] == p[1]),
-    }
+def gate_nets(netlist_text):
+    """ngspice names of the gates of M1a, M1b and M2."""
+    cells = subcircuits(netlist_text)
+    return {label: net_name(cells, path) for label, path in GATES.items()}
 
 
 def macro_parts(macro_path):
-    """Inductor values and the wire-load instance of the macro, so the bench copies no numbers."""
+    """Inductor values and the wire-load instance of the macro, so the bench copies no numbers.
+
+    The instance comes back as a line of the deck, or None where the macro has none.
+    """
     cells = subcircuits(Path(macro_path).read_text())
     if "noolin" not in cells:
         raise TrimError(f"{macro_path} holds no noolin")
@@ -224,14 +246,17 @@ def macro_parts(macro_path):
                 if nodes == ends:
                     inductors[label] = resolve(item["parameters"]["l"], parameters)
         elif item["model"] == "wire_load":
-            wire = item
+            if wire is not None:
+                raise TrimError(f"{macro_path} holds two wire_load instances")
+            nodes = ["0" if ports.get(node, node) == "vss" else ports.get(node, node) for node in item["nodes"]]
+            strange = sorted(set(nodes) - DECK_NETS)
+            if strange:
+                raise TrimError(f"wire_load of {macro_path} reaches nets that the trim deck lacks: {strange}")
+            wire = " ".join(["Xwire"] + nodes + ["wire_load"] + [f"{k}={v}" for k, v in item["parameters"].items()])
     missing = set(INDUCTOR_ENDS) - set(inductors)
     if missing:
         raise TrimError(f"{macro_path} lacks the inductors {sorted(missing)}")
-    if wire is None:
-        raise TrimError(f"{macro_path} holds no wire_load instance")
-    extra = " ".join(f"{k}={v}" for k, v in wire["parameters"].items())
-    return inductors, extra
+    return inductors, wire
 
 
 def mixer_gate(text):
@@ -260,10 +285,12 @@ def source_amplitude(pin_dbm=PIN_DBM):
     return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def circuit_text(netlist, defined, inductors, wire_parameters, amplitude, gate):
+def circuit_text(netlist, defined, inductors, wire, amplitude, gate):
     includes = [netlist]
-    for cell, path in (("inductor", "circuits/inductor.sp"), ("wire_load", "circuits/wire_load.sp"),
-                       ("mixer_load", "benches/mixer_load.sp")):
+    needed = [("inductor", "circuits/inductor.sp"), ("mixer_load", "benches/mixer_load.sp")]
+    if wire:
+        needed.append(("wire_load", "circuits/wire_load.sp"))
+    for cell, path in needed:
         if cell not in defined:
             includes.append(ROOT / path)
     includes.append(ROOT / "benches" / "code.sp")
@@ -282,7 +309,7 @@ XLd ld_return y inductor l={inductors['ld']:.6g}
 Vld ld_return vdd dc 0
 XLo out lo_return inductor l={inductors['lo']:.6g}
 Vlo lo_return 0 dc 0
-Xwire s x y out 0 wire_load {wire_parameters}
+{wire or "* no wire-load estimates in the macro"}
 Xmixer out vddm 0 mixer_load
 
 * SOURCE, two tones of {PIN_DBM:g} dBm available each
@@ -305,9 +332,9 @@ Rforce force vpd 1e12
 """
 
 
-def node_expressions(probes):
+def node_expressions(gates):
     return {"s": "v(s)", "x": "v(x)", "y": "v(y)", "out": "v(out)", "vpd": "v(vpd)",
-            "ga": f"v({probes['a'].gate})", "gb": f"v({probes['b'].gate})", "gm": f"v({probes['m'].gate})"}
+            **{label: f"v({gates[label]})" for label in GATES}}
 
 
 def set_code(code, vdd):
@@ -315,23 +342,26 @@ def set_code(code, vdd):
     return [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1):.6g}" for bit in range(4)]
 
 
-def characterisation_control(probes, codes, default, vdd, gate):
-    nodes = node_expressions(probes)
-    ids = {port: probe.name for port, probe in probes.items()}
+def characterisation_control(gates, codes, default, vdd, gate):
+    nodes = node_expressions(gates)
     lines = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+
+    # Device currents are read at the deck's own sources only, because the extraction
+    # renumbers the devices. This sweep with M1b off is subtracted from each forced one.
+    lines += ["* M1B OFF"] + set_code(0, vdd) + [
+              "dc vld {} {} {}".format(*DIAGONAL_SWEEP),
+              f"wrdata m1b_off.txt {nodes['gb']} v(x) {RETURNS}", "destroy all"]
 
     for code in codes:
         lines += [f"* CODE {code}"] + set_code(code, vdd) + ["op"]
         for label, expression in nodes.items():
             lines += [f"let op{code}_{label} = {expression}", f"print op{code}_{label}"]
-        for port, name in ids.items():
-            lines += [f"let op{code}_i{port} = {name}", f"print op{code}_i{port}"]
 
         # The forcing source rides on Ld's return, so one sweep moves M1b's gate and drain together.
         lines += [f"let force{code} = v(vpd) - v(ld_return)", f"alter vforce dc = force{code}",
-                  "alter rforce = 1e-3", f"save all {ids['b']}",
+                  "alter rforce = 1e-3",
                   "dc vld {} {} {}".format(*DIAGONAL_SWEEP),
-                  f"wrdata m1b_{code}.txt {nodes['gb']} v(x) {ids['b']}",
+                  f"wrdata m1b_{code}.txt {nodes['gb']} v(x) {RETURNS}",
                   "alter rforce = 1e12", "alter vforce dc = 0"]
 
         # ngspice drops the end point of a two-point sweep, so one three-point sweep gives
@@ -353,16 +383,28 @@ def characterisation_control(probes, codes, default, vdd, gate):
         # ngspice slows as plots pile up
         lines.append("destroy all")
 
-    # M2's drain capacitance is its intrinsic part, the gate overlap and the junction
-    drain = " ".join(probes["m"].quantity(label) for label in DRAIN_CHARGE)
-    lines += ["* M1A GRID, M2 GRID AND THE DRAIN CHARGE"] + set_code(default, vdd) + [
-              f"save all {ids['a']} {ids['m']} {drain}",
+    lines += ["* M1A GRID AT THE DEFAULT CODE"] + set_code(default, vdd) + [
               "dc vls {} {} {} vld {} {} {}".format(*SOURCE_SWEEP, *DRAIN_SWEEP),
-              f"wrdata m1a.txt v(s) v(x) {nodes['ga']} {ids['a']}",
+              f"wrdata m1a.txt v(s) v(x) {nodes['ga']} i(vls)", "destroy all"]
+    lines += ["* M2 GRID WITH M1B OFF"] + set_code(0, vdd) + [
               "dc vld {} {} {} vlo {} {} {}".format(*M2_SOURCE_SWEEP, *M2_DRAIN_SWEEP),
-              f"wrdata m2.txt v(y) v(out) {nodes['gm']} {ids['m']}",
-              "dc vlo {} {} {}".format(*OUT_SWEEP),
-              f"wrdata out.txt v(out) {drain}"]
+              f"wrdata m2.txt v(y) v(out) {nodes['gm']} i(vld) i(vforce) i(vls)", "destroy all"]
+
+    # The charge at out is read from the admittance at out with y held, at each level of out,
+    # so M2's channel, which its own polynomial carries, stays out of it.
+    lines += ["* CHARGE AT OUT"] + set_code(default, vdd) + [
+              "dc vlo {} {} {}".format(*OUT_SWEEP), "wrdata out.txt v(out)", "destroy all",
+              "alter @vtone1[acmag] = 0"]
+    for index, level in enumerate(out_levels()):
+        lines.append(f"alter vlo dc = {level:.6g}")
+        for port in ("o", "m"):
+            lines += [f"alter @iport_{port}[acmag] = 1", f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}"]
+            for label in ("out", "y"):
+                key = f"level{index}_{port}_{label}"
+                lines += [f"let {key}_r = real(v({label}))", f"let {key}_i = imag(v({label}))",
+                          f"print {key}_r {key}_i"]
+            lines += [f"alter @iport_{port}[acmag] = 0", "destroy all"]
+    lines += ["alter vlo dc = 0", "alter @vtone1[acmag] = 1"]
 
     # The mixer's input capacitance at each level of its gate is read from the admittance at out.
     lines += ["* MIXER INPUT CHARGE", "dc imixer {:.6g} {:.6g} {:.6g}".format(*MIXER_CURRENTS),
@@ -425,6 +467,65 @@ def complex_value(found, key):
         return complex(found[key + "_r"], found[key + "_i"])
     except KeyError:
         raise TrimError(f"ngspice printed no {key}") from None
+
+
+# CURRENTS AT THE RETURN SOURCES
+def ld_less_ls(ld, force, ls):
+    """Current of Ld, which the forcing source joins at Ld's return, less M1a's source current at Ls."""
+    return -ld + force - ls
+
+
+def m1b_table(forced, off):
+    """M1b's gate, drain and current, from its forced sweep less the same sweep with M1b off.
+
+    Columns of both are the gate, x, then the currents of Vld, Vforce, Vls and Vlo. Both
+    sweeps reach the same terminal voltages, so the difference of Ld less Ls and Lo is
+    M1b's current. What M1b's own drop across Ld and L2 changes in M1a and M2 is read at
+    Ls and Lo, all but Ro's share of M2's change, which is R_Ld gm2 R_Lo / Ro of M1b's
+    current (about 0.04%).
+    """
+    if forced.shape != off.shape or forced.shape[1] != 6:
+        raise TrimError(f"M1b sweeps of shape {forced.shape} and {off.shape} do not pair up")
+    drift = np.max(np.abs(forced[:, 1] - off[:, 1]))
+    if drift > DRAIN_DRIFT:
+        raise TrimError(f"M1b sweeps forced and off part by {drift * 1e3:.1f} mV at x")
+    rest = [ld_less_ls(*table[:, 2:5].T) - table[:, 5] for table in (forced, off)]
+    return np.column_stack([forced[:, 0], forced[:, 1], rest[0] - rest[1]])
+
+
+def m2_table(raw):
+    """M2's source, drain, gate and current, from a grid with M1b off.
+
+    Columns are y, out, M2's gate, then the currents of Vld, Vforce and Vls. With M1b off,
+    Ld carries M2's and M1a's currents alone, and Ls carries M1a's.
+    """
+    if raw.shape[1] != 6:
+        raise TrimError(f"M2 grid holds {raw.shape[1]} columns, expected 6")
+    return np.column_stack([raw[:, :3], ld_less_ls(*raw[:, 3:6].T)])
+
+
+def held_admittance(out_o, y_o, out_m, y_m):
+    """Admittance at out with y held, from the voltages of out and y under each port.
+
+    Port o draws 1 A from out, port m draws 1 A from y into out, so
+    v = -Z (1, 0) and v = -Z (-1, 1) in the order (out, y).
+    """
+    z_oo, z_yo = -out_o, -y_o
+    z_oy, z_yy = z_oo - out_m, z_yo - y_m
+    return z_yy / (z_oo * z_yy - z_oy * z_yo)
+
+
+def out_table(folder, found, inductance):
+    """Level of out and what out holds besides Lo, from the admittance at out with y held."""
+    levels = out_levels()
+    out = read_table(folder / "out.txt", 1)[:, 0]
+    if out.size != len(levels):
+        raise TrimError(f"out.txt holds {out.size} levels, expected {len(levels)}")
+    admittance = np.array([held_admittance(*(complex_value(found, f"level{index}_{port}_{label}")
+                                             for port in ("o", "m") for label in ("out", "y")))
+                           for index in range(len(levels))])
+    omega = 2 * math.pi * FREQUENCY
+    return np.column_stack([out, admittance.imag / omega + 1 / (omega ** 2 * inductance)])
 
 
 @dataclass
@@ -620,12 +721,12 @@ def default_code():
     return int(match.group(1))
 
 
-def search(folder, title, probes, codes, vdd, amplitude, gate, note):
+def search(folder, context, codes, note):
     deck = folder / "trim_search.sp"
-    deck.write_text(title + characterisation_control(probes, codes, default_code(), vdd, gate))
+    deck.write_text(context.title + characterisation_control(context.gates, codes, default_code(), context.vdd, context.gate))
     log = spice.run(deck, folder)
     check_log(log, deck.name, "characterisation done")
-    return analyse(folder, spice.values(log), probes, codes, amplitude, note)
+    return analyse(folder, spice.values(log), context, codes, note)
 
 
 def mixer_table(folder, found):
@@ -638,10 +739,12 @@ def mixer_table(folder, found):
     return np.column_stack([currents, gate, admittance.imag / (2 * math.pi * FREQUENCY)])
 
 
-def analyse(folder, found, probes, codes, amplitude, note):
-    sweeps = {"m1a": read_table(folder / "m1a.txt", 4), "m2": read_table(folder / "m2.txt", 4),
-              "out": read_table(folder / "out.txt", len(DRAIN_CHARGE) + 1), "mixer": mixer_table(folder, found)}
-    labels = list(node_expressions(probes))
+def analyse(folder, found, context, codes, note):
+    amplitude = context.amplitude
+    sweeps = {"m1a": read_table(folder / "m1a.txt", 4), "m2": m2_table(read_table(folder / "m2.txt", 6)),
+              "out": out_table(folder, found, context.inductors["lo"]), "mixer": mixer_table(folder, found)}
+    off = read_table(folder / "m1b_off.txt", 6)
+    labels = list(node_expressions(context.gates))
     predicted = {}
     operating = {}
     note("code  vpd (V)  |c1|  c1 (deg)  |gb/x|  |ga/s|  M1a g3 (A/V3)  M1b g3 (A/V3)  M2 drain g3 (A/V3)  "
@@ -652,7 +755,7 @@ def analyse(folder, found, probes, codes, amplitude, note):
             raise TrimError(f"operating point of code {code} was not printed")
         op = {label: found[key] for label, key in zip(labels, keys)}
         network = network_of(found, code, labels)
-        sweeps["m1b"] = read_table(folder / f"m1b_{code}.txt", 3)
+        sweeps["m1b"] = m1b_table(read_table(folder / f"m1b_{code}.txt", 6), off)
         devices = fit_devices(op, network, sweeps, amplitude)
         prediction = compose(network, devices, amplitude)
         predicted[code] = prediction.iip3_dbm
@@ -688,6 +791,38 @@ def two_tone(folder, title, codes, vdd, operating):
     return readings
 
 
+@dataclass
+class Context:
+    """What every deck of one corner or sample shares."""
+    gates: dict
+    inductors: dict
+    gate: str
+    vdd: float
+    amplitude: float
+    title: str
+
+
+def prepare(folder, header, netlist, macro, label, note):
+    """Writes the circuit file of the decks and reads what the search needs from the netlists."""
+    text = expand(netlist)
+    gates = gate_nets(text)
+    defined = set(subcircuits(text))
+    inductors, wire = macro_parts(macro)
+    amplitude = source_amplitude()
+    note(f"{label}; " + ", ".join(f"{k} {v * 1e9:.4g} nH" for k, v in inductors.items()))
+    note("gates " + ", ".join(f"{k} {v}" for k, v in gates.items()) + f"; {wire or 'no wire-load estimates'}")
+
+    # Every run parses this one circuit file under the same header and seed. IHP's
+    # mismatch is drawn per instance at parse time in deck order, so the runs hold
+    # the same sample, and the two-tone run's operating point is compared with the
+    # search's to make sure of it.
+    circuit = folder / "trim_circuit.sp"
+    gate = mixer_gate(text if "mixer_load" in defined else (ROOT / "benches" / "mixer_load.sp").read_text())
+    circuit.write_text(circuit_text(netlist, defined, inductors, wire, amplitude, gate))
+    title = f"trim bench, {label}\n.include {header}\n.include {circuit}\n"
+    return Context(gates, inductors, gate, supply(header), amplitude, title)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim search and two-tone of the whole circuit")
     parser.add_argument("--macro", default=str(ROOT / "circuits" / "noolin.sp"))
@@ -707,26 +842,8 @@ def main(argv=None):
             log.write(text + "\n")
             log.flush()
 
-        text = expand(netlist)
-        probes = hierarchy(text)
-        defined = set(subcircuits(text))
-        inductors, wire_parameters = macro_parts(arguments.macro)
-        amplitude = source_amplitude()
-        note(f"corner {corner}; " + ", ".join(f"{k} {v * 1e9:.4g} nH" for k, v in inductors.items()))
-        for port, probe in probes.items():
-            note(f"device {probe.device}, gate {probe.gate}")
-
-        # Every run parses this one circuit file under the same header and seed. IHP's
-        # mismatch is drawn per instance at parse time in deck order, so the runs hold
-        # the same sample, and the two-tone run's operating point is compared with the
-        # search's to make sure of it.
-        circuit = folder / "trim_circuit.sp"
-        gate = mixer_gate(text if "mixer_load" in defined else (ROOT / "benches" / "mixer_load.sp").read_text())
-        circuit.write_text(circuit_text(netlist, defined, inductors, wire_parameters, amplitude, gate))
-        title = f"trim bench, {corner}\n.include {header}\n.include {circuit}\n"
-
-        vdd = supply(header)
-        predicted, operating = search(folder, title, probes, codes, vdd, amplitude, gate, note)
+        context = prepare(folder, header, netlist, arguments.macro, f"corner {corner}", note)
+        predicted, operating = search(folder, context, codes, note)
         code = best_code({c: v for c, v in predicted.items() if c != 0} or predicted)
         searched = resource.getrusage(resource.RUSAGE_CHILDREN)
         note(f"picked code {code}, predicted {predicted[code]:.2f} dBm; search took {time.time() - started:.0f} s, "
@@ -735,7 +852,7 @@ def main(argv=None):
         tones = [code] + ([0] if corner == "tt" and code != 0 else [])
         if arguments.curve:
             tones += [c for c in codes if c not in tones]
-        readings = two_tone(folder, title, tones, vdd, operating)
+        readings = two_tone(folder, context.title, tones, context.vdd, operating)
         note("code  two-tone (dBm)  low  high  predicted (dBm)")
         for tone_code in sorted(readings):
             reading = readings[tone_code]
