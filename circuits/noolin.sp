@@ -1,6 +1,5 @@
 .include noolin_core.sp
 .include inductor.sp
-.include wire_load.sp
 
 .subckt noolin rfin out vdd vss code0 code1 code2 code3
 Xcore rfin s x y out vpd vdd vss code0 code1 code2 code3 noolin_core
@@ -11,5 +10,4 @@ XL2 x y inductor l=1.0n
 XLd vdd y inductor l=1.4n                             ; 5.1 mV DC drop at the default code
 XLo out vss inductor l=12n                            ; 21 mV DC drop
 
-Xwire s x y out vss wire_load
 .ends noolin
