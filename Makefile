@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all tables gds check test signoff sim clean review-runs
+.PHONY: all tables gds check test rules signoff sim clean review-runs
 
 all: tables gds
 
@@ -20,11 +20,14 @@ build/gds/noolin_core.gds: layout/noolin_core.py layout/pcells.py
 	$(PYTHON) layout/noolin_core.py --out $@
 
 # CHECKS
-check: test signoff
+check: test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q -rxXs tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+rules: build/gds/noolin_core.gds
+	$(PYTHON) layout/rules.py $<
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -39,3 +42,12 @@ clean:
 # RECORDED RUNS
 review-runs:
 	$(PYTHON) tools/review_runs.py --out build/review --report doc/runs/review_cases.md
+
+# Each block's shortest bench at the crossings of the specification's ranges, two runs at a time
+.PHONY: crossings iip3-sweep
+crossings: gds
+	$(PYTHON) tools/crossings.py --out build/crossings --report doc/runs/crossings.md --workers 2
+
+# Transistor IIP3 at every code and signed-off corner, four corners at a time
+iip3-sweep: gds
+	$(PYTHON) tools/iip3_sweep.py --out build/sweep --report doc/runs/iip3_sweep.md --workers 4

@@ -15,14 +15,14 @@ XMp a off b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * IIP3 peak lies 40 to 65 mV above the top at every corner, so on the transistors the
 * best code is 15, and the IIP3 still rises by about 0.35 dB a code at tt.
 * Offset of 25 um by 1 um (about 6.5 kOhm), 0.15 V at tt, between the replica and t0.
-.param offset_length=25u
+.param offset_length=21u
 * Unit of 1 um by 1 um, 260 ohm/sq plus 70 ohm of heads, about 330 ohm, 7.6 mV at 23 uA.
-.param unit_length=1.0u
+.param unit_length=1.9u
 
 * REPLICA OF M1B
 * One finger of M1b, same L and 1.75 um finger, at 13 A/m. Its Vgs (0.56 V at tt)
 * follows M1b's threshold over corners.
-XMreplica replica replica vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+XMreplica replica replica vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 XRoffset t0 replica vss rppd w=1u l={offset_length}
 
 * STRING

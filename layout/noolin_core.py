@@ -11,9 +11,9 @@ import gdstk
 # Widths and lengths in um. fingers is the device's finger count, rows the rows of fingers
 # that it is folded into. A change in circuits/ is one edit here.
 M1A = dict(w=4.0, l=0.13, fingers=75, rows=3)
-M1B = dict(w=1.75, l=0.13, fingers=2)
+M1B = dict(w=1.25, l=0.13, fingers=2)
 M2 = dict(w=4.0, l=0.13, fingers=24, rows=2)
-REPLICA = dict(w=1.75, l=0.13, fingers=1)
+REPLICA = dict(w=1.25, l=0.13, fingers=2)
 MR1 = dict(w=4.0, l=0.13, fingers=2)
 MR2 = dict(w=4.0, l=0.13, fingers=1)
 BETA_UNIT = dict(w=4.5, l=1.0, fingers=1)
@@ -25,7 +25,7 @@ MPS = dict(w=0.3, l=20.0, fingers=1)
 MNS = dict(w=2.0, l=1.0, fingers=1)
 MST = dict(w=1.0, l=0.5, fingers=1)
 MP3 = dict(w=4.0, l=1.0, fingers=24, rows=2)
-MN3 = dict(w=4.5, l=1.0, fingers=26, rows=2)
+MN3 = dict(w=4.5, l=1.0, fingers=34, rows=2)
 MN4 = dict(w=4.5, l=1.0, fingers=4)
 MP5 = dict(w=4.0, l=1.0, fingers=40, rows=2)
 MP4 = dict(w=4.0, l=1.0, fingers=40, rows=2)
@@ -36,8 +36,8 @@ INVERTER_P = dict(w=1.0, l=0.13, fingers=1)
 R_BETA = dict(w=2.0, l=32.0)
 R_GATE = dict(w=0.5, l=38.0)
 R_OUT = dict(w=2.0, l=2.5)
-R_OFFSET = dict(w=1.0, l=25.0)
-R_UNIT = dict(w=1.0, l=1.0)
+R_OFFSET = dict(w=1.0, l=21.0)
+R_UNIT = dict(w=1.0, l=1.9)
 DAC_UNITS = 15
 C_IN = 57.7
 C_DECOUPLE_VB1 = 57.7
