@@ -13,7 +13,7 @@ XCin rfin s cap_cmim w=57.7u l=57.7u                  ; 5 pF
 Xcg s x vb1 vss cg_stage
 Xpd x vpd vss pd_aux
 Xfc y out vb2 vdd vss folded_cascode
-XRo out vss vss rppd w=2u l=2.5u                      ; 350 ohm
+XRo out vss vss rppd w=2u l=1.9u                      ; 280 ohm
 
 * BIAS AND TRIM
 Xbias vdd vss vb1 vb2 idac bias_gen

@@ -1,6 +1,7 @@
 import cmath
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -519,6 +520,33 @@ def test_deck_with_or_without_wire_load(wire):
     assert ("Xwire s x y out 0 wire_load" in circuit) == (wire is not None)
 
 
+def test_deck_saves_every_vector_that_it_reads():
+    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
+    control = trim.characterisation_control(gates, [0, 5], 5, 1.2, "gate")
+    lines = control.splitlines()
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    assert len(saves) == 1
+    assert saves[0] < min(index for index, line in enumerate(lines) if line.split()[:1] in (["op"], ["dc"], ["ac"]))
+    saved = set(re.findall(r"[vi]\([^()]*\)", lines[saves[0]]))
+    read = set(re.findall(r"[vi]\([^()]*\)", "\n".join(lines[saves[0] + 1:])))
+    assert read and read <= saved
+    assert {"v(xcore.xpd_gate)", "v(ld_return)", "v(xmixer.gate)", "i(vlo)"} <= saved
+
+
+def test_search_deck_runs_klu(tmp_path, monkeypatch):
+    def stop(deck, folder):
+        raise trim.spice.SimulationError("stopped before ngspice")
+
+    monkeypatch.setattr(trim.spice, "run", stop)
+    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
+    context = trim.Context(gates, INDUCTORS, "gate", 1.2, trim.source_amplitude(), "trim bench, tt\n")
+    with pytest.raises(trim.spice.SimulationError, match="stopped"):
+        trim.search(tmp_path, context, [0], lambda text: None)
+    netlist, control = (tmp_path / "trim_search.sp").read_text().split(".control")
+    assert ".options klu" in netlist.splitlines()
+    assert "klu" not in control
+
+
 # CURRENTS AT THE RETURN SOURCES
 def m1b_sweeps(m1b, ro_share=0.0, drop=1.2, m2_slope=0.03, m1a_slope=4e-3):
     """Sweeps forced and off, with M1b's current through Ld and L2 moving x, M1a and M2.
@@ -656,6 +684,22 @@ def test_unprinted_out_admittance_fails(tmp_path):
     del found["level7_m_y_r"]
     with pytest.raises(trim.TrimError, match="printed no level7_m_y"):
         trim.out_table(tmp_path, found, 1e-8)
+
+
+@pytest.mark.parametrize("swing", [0.45, 0.6, 0.8])
+def test_out_levels_recover_a_known_charge_curve(swing):
+    # A capacitance of 45 fF, 10 fF/V and -4 fF/V^2 about 0.02 V, over the swings that out sees
+    levels = np.array(trim.out_levels()) + 0.02
+    deviation = levels - 0.02
+    capacitance = 45e-15 + 10e-15 * deviation - 4e-15 * deviation ** 2
+    polynomial = fit.fit1(levels, capacitance, 0.02, swing, trim.CHARGE_ORDER, "out capacitance")
+    assert polynomial.coefficients[:3] == pytest.approx([45e-15, 10e-15, -4e-15], rel=1e-6)
+
+
+def test_out_levels_too_few_for_the_charge_fit_fail():
+    levels = np.array(trim.out_levels())
+    with pytest.raises(fit.FitError, match="points"):
+        fit.fit1(levels, 45e-15 + 0 * levels, 0.0, 0.25, trim.CHARGE_ORDER, "out capacitance")
 
 
 def test_out_levels_span_zero():

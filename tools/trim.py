@@ -33,6 +33,10 @@ M2_SOURCE_ORDER = 3
 CHARGE_ORDER = 4
 MIXER_ORDER = 3
 AGREEMENT = 1e-4
+# KLU factors the extraction's 5,500 equations faster than Sparse 1.3, and its operating
+# points need fewer gmin steps, so the search deck runs it. Its values agree with Sparse's
+# to within the Newton tolerance.
+SEARCH_OPTIONS = ".options klu"
 
 # DC sweep ranges about the operating point, wide enough for the largest swing
 SOURCE_SWEEP = (-0.16, 0.16, 0.015)
@@ -40,7 +44,7 @@ DRAIN_SWEEP = (-0.44, 0.44, 0.03)
 DIAGONAL_SWEEP = (-0.36, 0.36, 0.02)
 M2_SOURCE_SWEEP = (-0.2, 0.2, 0.04)
 M2_DRAIN_SWEEP = (-1.0, 1.0, 0.1)
-OUT_SWEEP = (-1.0, 1.0, 0.05)
+OUT_SWEEP = (-1.0, 1.0, 0.1)
 MIXER_CURRENTS = (-90e-6, 90e-6, 15e-6)
 # Sweeps of M1b forced and of M1b off must meet at the same drain voltage to within this
 DRAIN_DRIFT = 0.01
@@ -345,6 +349,10 @@ def set_code(code, vdd):
 def characterisation_control(gates, codes, default, vdd, gate):
     nodes = node_expressions(gates)
     lines = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+
+    # Every analysis otherwise keeps all 5,500 vectors of the extraction, and each let and
+    # print then searches them by name, which took 30 s of a 70 s deck at tt.
+    lines.append("save " + " ".join([*nodes.values(), "v(ld_return)", f"v(xmixer.{gate})", RETURNS]))
 
     # Device currents are read at the deck's own sources only, because the extraction
     # renumbers the devices. This sweep with M1b off is subtracted from each forced one.
@@ -723,7 +731,8 @@ def default_code():
 
 def search(folder, context, codes, note):
     deck = folder / "trim_search.sp"
-    deck.write_text(context.title + characterisation_control(context.gates, codes, default_code(), context.vdd, context.gate))
+    deck.write_text(context.title + SEARCH_OPTIONS + "\n"
+                    + characterisation_control(context.gates, codes, default_code(), context.vdd, context.gate))
     log = spice.run(deck, folder)
     check_log(log, deck.name, "characterisation done")
     return analyse(folder, spice.values(log), context, codes, note)

@@ -1,0 +1,25 @@
+# Noise figure of the finger-by-finger description
+
+## What failed
+The first cut described M1a, M1b and M2 as single many-finger instances with the kit's default pre_layout=1. Described as the extraction simulates them (one kit device with m, ng=1, pre_layout=0, the shared-diffusion areas of the drawn fingers, rfmode=1), the noise bench read 4.60 dB at tt and 5.18 dB at ss_hot, against the 4.91 dB of the first cut at ss_hot. The drawn core's extraction, with the first cut's sizes, read 4.45 dB at tt and 5.15 dB at ss_hot, so the row failed at ss_hot once the layout was in.
+
+## Cause
+We split F - 1 by device at ss_hot and the top code (noise bench deck with every contribution printed, 7.25 GHz and 6 GHz, schematic of the finger description).
+
+| contribution | 7.25 GHz | 6 GHz, code 15 | 6 GHz, code 0 |
+|---|---|---|---|
+| M1a (channel 0.46, induced gate 0.16) | 0.68 | 0.65 | 0.65 |
+| M2 | 0.30 | 0.64 | 0.42 |
+| Ro | 0.36 | 0.45 | 0.35 |
+| M1b | 0.25 | 0.25 | |
+| inductors | 0.25 | 0.27 | 0.26 |
+| F - 1 | 1.86 | 2.30 | 1.71 |
+
+M1b costs about 0.9 dB at the band edge. Besides its own channel noise it loads x, so less of M1a's current reaches y and M2's and Ro's noise weigh more. On the extraction, with vpd forced, M1b already costs 0.56 dB at 0.70 V, and each further 10 mV costs about 0.02 dB, so narrowing the window alone could not close the row.
+
+## Fix
+- M1b is two fingers of 1.25 um instead of 1.75 um. At the same vpd the extraction at ss_hot reads 0.37 dB lower at 8.5 GHz.
+- MN3 of bias_gen has 34 fingers instead of 26, which raises M2's current by 30% to about 4.6 mA. This takes about 0.1 dB from M2's share at ss_hot and adds 1.3 mW.
+- We moved Cin's bottom plate (32 fF to the substrate) from s to rfin on a copy of the extraction. NF moved by 0.01 dB, so the drawing was not changed.
+
+With both changes the extracted noise bench reads 4.11 dB at tt and 4.81 dB at ss_hot, worst over the band and all codes.
