@@ -29,8 +29,6 @@ Rmark mark 0 1k
 
 .control
 set num_threads=1
-* KLU solves the extraction's 5,500 equations in about half the time of Sparse 1.3.
-option klu
 save v(out) i(Vdd)
 tran 10n 416n 0
 

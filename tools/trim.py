@@ -34,10 +34,9 @@ CHARGE_ORDER = 4
 MIXER_ORDER = 3
 AGREEMENT = 1e-4
 # KLU factors the extraction's 5,500 equations faster than Sparse 1.3, and its operating
-# points need fewer gmin steps, so the search and the two-tone decks run it. Its values agree
-# with Sparse's to within the Newton tolerance, and a two-tone at tt read the same IIP3 to 0.01 dB
-# in half the time.
-SOLVER_OPTIONS = ".options klu"
+# points need fewer gmin steps, so the search deck runs it. Its values agree with Sparse's
+# to within the Newton tolerance.
+SEARCH_OPTIONS = ".options klu"
 
 # DC sweep ranges about the operating point, wide enough for the largest swing
 SOURCE_SWEEP = (-0.16, 0.16, 0.015)
@@ -732,7 +731,7 @@ def default_code():
 
 def search(folder, context, codes, note):
     deck = folder / "trim_search.sp"
-    deck.write_text(context.title + SOLVER_OPTIONS + "\n"
+    deck.write_text(context.title + SEARCH_OPTIONS + "\n"
                     + characterisation_control(context.gates, codes, default_code(), context.vdd, context.gate))
     log = spice.run(deck, folder)
     check_log(log, deck.name, "characterisation done")
@@ -781,7 +780,7 @@ def analyse(folder, found, context, codes, note):
 
 def two_tone(folder, title, codes, vdd, operating):
     deck = folder / "trim_two_tone.sp"
-    deck.write_text(title + SOLVER_OPTIONS + "\n" + two_tone_control(codes, vdd))
+    deck.write_text(title + two_tone_control(codes, vdd))
     log = spice.run(deck, folder)
     check_log(log, deck.name, "two-tone done")
     checks = spice.values(log)
