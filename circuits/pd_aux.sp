@@ -1,6 +1,6 @@
 .subckt pd_aux x vpd vss
 XM1b x gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=2 pre_layout=0 rfmode=1
-+ as=0.425p ad=0.2375p ps=3.18u pd=1.63u                 ; past its g3 zero, gm 2.1 mS at code 15 (tt), 1.65 mS at ss_hot for NF
++ as=0.425p ad=0.2375p ps=3.18u pd=1.63u                 ; past its g3 zero, 0.19 mA and gm 1.16 mS at code 6 (tt)
 
 * GATE FEED
 * Cc is over 80 times M1b's gate capacitance (5.3 fF), and Rg (Cc + Cg) is 9.9 ns at tt

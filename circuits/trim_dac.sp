@@ -10,18 +10,18 @@ XMp a off b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .subckt trim_dac vdd vss idac code0 code1 code2 code3 vpd
 
 * SIZING
-* The window sits as high as the idac source allows. Its top (code 15, the idac node) is
-* 0.84 V at ss_hot, where MP4 of bias_gen keeps 105 mV above Vdsat at 1.08 V. M1b's
-* IIP3 peak lies 40 to 65 mV above the top at every corner, so on the transistors the
-* best code is 15, and the IIP3 still rises by about 0.35 dB a code at tt.
-* Offset of 25 um by 1 um (about 6.5 kOhm), 0.15 V at tt, between the replica and t0.
+* The top of the window (code 15, the idac node) is 0.87 V at ss_hot, where MP4 of bias_gen
+* keeps 72 mV above Vdsat at 1.08 V. A higher top costs MP4's saturation and about 0.015 dB
+* of NF at ss_hot per 10 mV. idac falls by a third at ss_cold, so the step there is 8.5 mV
+* against 12.9 mV at tt.
+* Offset of 21 um by 1 um (about 5.5 kOhm), 0.126 V at tt, between the replica and t0.
 .param offset_length=21u
-* Unit of 1 um by 1 um, 260 ohm/sq plus 70 ohm of heads, about 330 ohm, 7.6 mV at 23 uA.
+* Unit of 1.9 um by 1 um, about 560 ohm, 12.9 mV at 23 uA.
 .param unit_length=1.9u
 
 * REPLICA OF M1B
-* One finger of M1b, same L and 1.75 um finger, at 13 A/m. Its Vgs (0.56 V at tt)
-* follows M1b's threshold over corners.
+* Twin of M1b, two 1.25 um fingers at 9 A/m. Its Vgs (0.54 V at tt) follows M1b's
+* threshold over corners.
 XMreplica replica replica vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 XRoffset t0 replica vss rppd w=1u l={offset_length}
 
