@@ -114,3 +114,53 @@ Three assumptions of the plan failed in simulation of the first cut. Each change
      - high
      - M2 is fitted over its source and drain, and the charge at out (M2's drain and the mixer's input) enters the composition.
      - trim bench at every corner (note "Post-distortion, attempt 3")
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut met every row on the schematic. Its review worked seven cases through the design as it would be drawn. Each changed the design or the benches before the core was signed off extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - NF had no room for the layout. Described as the extraction simulates them (one device a finger, pre_layout=0, the drawn diffusion areas), M1a, M1b and M2 took the noise bench to 5.18 dB at ss_hot, and the first drawn core read 5.15 dB there. M1b alone cost about 0.6 dB at its lowest useful bias.
+     - high
+     - M1b is two 1.25 um fingers, M2 carries 5.1 mA instead of 3.5 mA, and Ro is 280 ohm so that M1b peaks lower. The schematic describes every RF device finger by finger with the kit's m.
+     - noise bench at every corner on the extraction (notes "Noise figure of the finger-by-finger description" and "Trim window on the extracted core")
+   * - 19
+     - The trim did not trim. The transistors' best code was 15, the window's top, at every corner, and the idac source could not lift the top to M1b's peak at 1.08 V.
+     - high
+     - Less swing at out (Ro 280 ohm) moves the peak down by 55 to 60 mV. M1b's twin is the replica, and the step is 12.9 mV at tt, so the peak lies at codes 6 to 11 at the four corners.
+     - make target for IIP3 against code at every corner (doc/runs), trim bench at every corner, mismatch bench (picked code of each sample)
+   * - 20
+     - The beta multiplier starts by itself (loop gain about 4 near zero current), so the start-up fault leaves every row unchanged.
+     - medium
+     - The fault stays planted and is listed as a miss. A second circuit fault, M2's gate decoupling returned to y, is caught by the gain row.
+     - faults check of noolin.toml
+   * - 21
+     - rfmode=1 on one instance with many fingers multiplies the kit's 40-ohm gate term by the finger count, which put about 3 kOhm on M1a's gate and read NF 9.7 dB.
+     - medium
+     - rfmode=1 is set only on single-finger devices (ng=1 with the kit's m), as the extraction writes them.
+     - circuits/cg_stage.sp, pd_aux.sp and folded_cascode.sp; noise bench on the extraction
+   * - 22
+     - Once the layout key is set, a fault that edits circuits/ alone no longer reaches the simulation, and cc_to_vdd read pd_gain near 6.5 dB.
+     - high
+     - Every circuit fault patches layout/noolin_core.py as well and remakes the GDS in its build step.
+     - faults check of noolin.toml
+   * - 23
+     - The trim search found M1a, M1b and M2 by instance name and probed their currents, which the flat extraction renumbers, and it required the wire-load instance.
+     - high
+     - The search reads nets by name in either spelling (xcore.xpd.gate or xcore.xpd_gate) and device currents at its own return sources. The wire-load estimates left the macro when the layout key was set.
+     - trim and mismatch benches on the extraction; tests of the net names and the current tables
+   * - 24
+     - The kit's LU.b flags an N+ area only when no part of it comes within 20 um of a tie, so a tie dropped beside M1a could pass the kit's DRC.
+     - high
+     - layout/rules.py holds every part of an N+ area to 20 um, and the layout fault is caught by it.
+     - make check (layout/rules.py on the drawn core); the layout fault of noolin_core.toml
