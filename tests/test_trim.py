@@ -533,18 +533,26 @@ def test_deck_saves_every_vector_that_it_reads():
     assert {"v(xcore.xpd_gate)", "v(ld_return)", "v(xmixer.gate)", "i(vlo)"} <= saved
 
 
-def test_search_deck_runs_klu(tmp_path, monkeypatch):
+def test_search_deck_runs_klu_then_sparse(tmp_path, monkeypatch):
+    decks = []
+
     def stop(deck, folder):
+        decks.append(deck.read_text())
         raise trim.spice.SimulationError("stopped before ngspice")
 
     monkeypatch.setattr(trim.spice, "run", stop)
     gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
     context = trim.Context(gates, INDUCTORS, "gate", 1.2, trim.source_amplitude(), "trim bench, tt\n")
+    notes = []
     with pytest.raises(trim.spice.SimulationError, match="stopped"):
-        trim.search(tmp_path, context, [0], lambda text: None)
-    netlist, control = (tmp_path / "trim_search.sp").read_text().split(".control")
-    assert ".options klu" in netlist.splitlines()
-    assert "klu" not in control
+        trim.search(tmp_path, context, [0], notes.append)
+    assert len(decks) == 2
+    first, second = (deck.split(".control") for deck in decks)
+    assert ".options klu" in first[0].splitlines()
+    assert "klu" not in first[1]
+    assert "klu" not in second[0] + second[1]
+    assert first[1] == second[1]
+    assert len(notes) == 1 and "Sparse" in notes[0]
 
 
 # CURRENTS AT THE RETURN SOURCES

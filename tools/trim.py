@@ -731,10 +731,21 @@ def default_code():
 
 def search(folder, context, codes, note):
     deck = folder / "trim_search.sp"
-    deck.write_text(context.title + SEARCH_OPTIONS + "\n"
-                    + characterisation_control(context.gates, codes, default_code(), context.vdd, context.gate))
-    log = spice.run(deck, folder)
-    check_log(log, deck.name, "characterisation done")
+    control = characterisation_control(context.gates, codes, default_code(), context.vdd, context.gate)
+
+    # At ss, 1.08 V, -20 C with typical passives an operating point under KLU stopped at a
+    # singular matrix in the mixer load, so a failed KLU deck runs once more with Sparse 1.3.
+    # The same deck text draws the same mismatch sample.
+    for options in (SEARCH_OPTIONS, ""):
+        deck.write_text(context.title + options + "\n" + control)
+        try:
+            log = spice.run(deck, folder)
+            check_log(log, deck.name, "characterisation done")
+            break
+        except spice.SimulationError as error:
+            if not options:
+                raise
+            note(f"search deck failed with KLU ({error}); running it again with Sparse 1.3")
     return analyse(folder, spice.values(log), context, codes, note)
 
 
