@@ -23,3 +23,6 @@ M1b costs about 0.9 dB at the band edge. Besides its own channel noise it loads 
 - We moved Cin's bottom plate (32 fF to the substrate) from s to rfin on a copy of the extraction. NF moved by 0.01 dB, so the drawing was not changed.
 
 With both changes the extracted noise bench reads 4.11 dB at tt and 4.81 dB at ss_hot, worst over the band and all codes.
+
+## Schematic and extraction
+The input match and the pi-network are now tuned on the drawn capacitances (87 fF at s, 55 fF at x, 20 fF at y and 19 fF at out). The schematic without any wiring therefore reads higher than the extraction at ss_hot, 5.27 dB against 4.84 dB, with Ro at 280 ohm and the final window (`signoff sim --schematic` of the noise bench). At the other corners the schematic reads 4.62 dB (tt), 4.57 dB (ss_cold) and 4.05 dB (ff_cold). The 4.7 dB that the plan set for the schematic description is therefore not met on a wireless schematic. The row binds on the extraction, where it is met at every corner.
