@@ -19,10 +19,12 @@ M1b costs about 0.9 dB at the band edge. Besides its own channel noise it loads 
 
 ## Fix
 - M1b is two fingers of 1.25 um instead of 1.75 um. At the same vpd the extraction at ss_hot reads 0.37 dB lower at 8.5 GHz.
-- MN3 of bias_gen has 34 fingers instead of 26, which raises M2's current by 30% to about 4.6 mA. This takes about 0.1 dB from M2's share at ss_hot and adds 1.3 mW.
+- MN3 of bias_gen has 42 fingers instead of 26, which raises M2's current from 3.5 mA to 5.1 mA at tt. The first step (34 fingers) took about 0.1 dB from M2's share at ss_hot and the second another 0.075 dB. Together they add about 1.9 mW.
+- Ro is 280 ohm, which moves M1b's peak and so the window down (note on the trim window on the extracted core). At the same vpd it costs 0.1 dB, and the lower window returns it.
 - We moved Cin's bottom plate (32 fF to the substrate) from s to rfin on a copy of the extraction. NF moved by 0.01 dB, so the drawing was not changed.
+- Retuning Ls, L2 or Ld by 0.1 to 0.25 nH moved the worst edge between 6 and 8.5 GHz but lowered the worst figure by 0.02 dB at most, so the inductors are unchanged.
 
-With both changes the extracted noise bench reads 4.11 dB at tt and 4.81 dB at ss_hot, worst over the band and all codes.
+With these changes the extracted noise bench reads 4.19 dB at tt, 4.84 dB at ss_hot, 4.18 dB at ss_cold and 3.71 dB at ff_cold, worst over the band and all codes (sign-off run of the clean clone).
 
 ## Schematic and extraction
 The input match and the pi-network are now tuned on the drawn capacitances (87 fF at s, 55 fF at x, 20 fF at y and 19 fF at out). The schematic without any wiring therefore reads higher than the extraction at ss_hot, 5.27 dB against 4.84 dB, with Ro at 280 ohm and the final window (`signoff sim --schematic` of the noise bench). At the other corners the schematic reads 4.62 dB (tt), 4.57 dB (ss_cold) and 4.05 dB (ff_cold). The 4.7 dB that the plan set for the schematic description is therefore not met on a wireless schematic. The row binds on the extraction, where it is met at every corner.
