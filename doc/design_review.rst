@@ -77,8 +77,8 @@ Severity is high where the failing case breaks a binding row outright, and mediu
    * - 13
      - Wire loads deleted from the core once it is drawn would leave the schematic IIP3 rows, which the specification binds on schematic transistors with wire loads, on ideal wires. X's wiring sets the size and phase of c1, so the trim code would suit the wrong circuit.
      - high
-     - The wire-load estimates sit in their own subcircuit outside the core. Every schematic deck (two-tone, trim, mismatch) instantiates it, and only the LVS and extracted netlists leave it out. Its values follow the extraction once the core is drawn.
-     - circuits/wire_load.sp in the macro and in the trim deck; the c1 run in the runs behind the second review's cases (leaving the estimates out moves c1's phase from 7.5 to 13.3 degrees at tt)
+     - The wire-load estimates sat in their own subcircuit outside the core until the core was drawn. Since then every deck, the two-tone, trim and mismatch decks included, simulates the extraction, which carries the wiring, and the estimates are gone (row 23).
+     - the trim and mismatch benches on the extraction; the c1 run in the runs behind the second review's cases, recorded before the core was drawn (leaving the estimates out moved c1's phase from 7.5 to 13.3 degrees at tt)
    * - 14
      - The noise budget assumed R_out share^2 of 700 ohm while the gain budget implied 268 ohm. With 700 ohm the gain is 24 dB and the two-tone peak at out reaches 1.04 V, which takes M2 out of saturation at 1.08 V. With 268 ohm the output noise term grows to 0.52 and NF to 4.8 dB before any corner loss.
      - high
