@@ -21,7 +21,7 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-All figures come from the sign-off run of commit COMMIT by `.ci/run` on a clean clone, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 361 devices and 717 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same commit, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
+All figures come from the sign-off run of commit c836345 by `.ci/run` on a clean clone, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 361 devices and 717 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same circuits, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ All figures come from the sign-off run of commit COMMIT by `.ci/run` on a clean 
 | the same at the default code 6, before trim | printed | 13.8 dBm lowest | tt | |
 | supply power, default code | 13 mW or less | 10.3 mW | tt | |
 | tone gain after a cold start | 12 dB or more | 17.1 dB (17.5 dB at tt) | ff_cold | |
-| the same on the drawn core's own configuration | 12 dB or more | FUNCTION_DRAWN | | |
+| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.1 dB (17.5 dB at tt) | ff_cold | |
 | supply current 10 us after the ramp | 1 mA or more | 5.1 mA (8.6 mA at tt) | ss_cold | |
 | settling after the ramp | 10 us or less | 0.20 us (0.10 us at tt) | ss_cold | |
 | model agreement | 1.5 dB or less | not measured, model not built | | |
@@ -57,7 +57,7 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner (the
 | `make iip3-sweep` | transistor two-tone at every code and corner, written to doc/runs/iip3_sweep.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/runs/crossings.md |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of CI took about WALL minutes on 8 cores.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of CI took 24 minutes of wall time on 8 cores for that run, with other simulations sharing the machine.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
