@@ -21,7 +21,7 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-All figures come from the sign-off run of commit c836345 by `.ci/run` on a clean clone, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 361 devices and 717 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same circuits, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
+All figures come from the sign-off run of commit c836345 by `.ci/run` on a clean clone, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 369 MOS fingers, 25 resistors and capacitors of the kit, and 719 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same circuits, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
