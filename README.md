@@ -21,7 +21,7 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-All figures come from the sign-off run of commit c836345 by `.ci/run` on a clean clone, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 369 MOS fingers, 25 resistors and capacitors of the kit, and 719 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same circuits, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
+All figures come from the sign-off runs of commits c836345 and 81f45c7 by `.ci/run` on clean clones, which read the same figures, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 369 MOS fingers, 25 resistors and capacitors of the kit, and 719 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same circuits, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner (the
 | `make iip3-sweep` | transistor two-tone at every code and corner, written to doc/runs/iip3_sweep.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/runs/crossings.md |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of CI took 24 minutes of wall time on 8 cores for that run, with other simulations sharing the machine.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of CI took 22 minutes of wall time on 8 cores for the run of 81f45c7.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
