@@ -131,32 +131,34 @@ class Subcircuit:
     nodes: set = field(default_factory=set)
 
 
-def element_nodes(words):
-    """Nets of one element line, by the element's letter."""
-    positional = []
+def positional(words):
+    """Words of a line ahead of its first parameter."""
+    found = []
     for word in words:
         if "=" in word or word == "params:":
             break
-        positional.append(word)
-    kind = positional[0][0]
+        found.append(word)
+    return found
+
+
+def element_nodes(words):
+    """Nets of one element line, by the element's letter."""
+    positional_words = positional(words)
+    kind = positional_words[0][0]
     if kind == "x":
-        return positional[1:-1]
+        return positional_words[1:-1]
     if kind in "meg":
-        return positional[1:5]
-    return positional[1:3]
+        return positional_words[1:5]
+    return positional_words[1:3]
 
 
 def instance(line):
     words = re.sub(r"\s*=\s*", "=", line.lower()).split()
-    positional = []
-    for word in words:
-        if "=" in word or word == "params:":
-            break
-        positional.append(word)
-    if len(positional) < 3:
+    nodes = positional(words)
+    if len(nodes) < 3:
         raise TrimError(f"unreadable instance: {line}")
-    parameters = dict(word.split("=", 1) for word in words[len(positional):] if "=" in word)
-    return {"name": positional[0], "nodes": positional[1:-1], "model": positional[-1], "parameters": parameters}
+    parameters = dict(word.split("=", 1) for word in words[len(nodes):] if "=" in word)
+    return {"name": nodes[0], "nodes": nodes[1:-1], "model": nodes[-1], "parameters": parameters}
 
 
 def subcircuits(text):
@@ -166,11 +168,7 @@ def subcircuits(text):
     for line in logical_lines(text):
         words = re.sub(r"\s*=\s*", "=", line.lower()).split()
         if words[0] == ".subckt":
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word == "params:":
-                    break
-                ports.append(word)
+            ports = positional(words[2:])
             current = Subcircuit(words[1], ports, nodes=set(ports))
         elif words[0] == ".ends":
             if current is None:
