@@ -3,9 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all tables gds check test rules signoff sim clean review-runs
+.PHONY: all tables gds model check test rules signoff sim clean review-runs
 
-all: tables gds
+all: tables gds model
 
 # GM/ID TABLES
 tables: build/gmid/nmos_l130.csv
@@ -18,6 +18,13 @@ gds: build/gds/noolin_core.gds
 
 build/gds/noolin_core.gds: layout/noolin_core.py layout/pcells.py
 	$(PYTHON) layout/noolin_core.py --out $@
+
+# MODEL
+model: build/model/noolin.osdi
+
+build/model/noolin.osdi: model/noolin.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # CHECKS
 check: test rules signoff
@@ -45,9 +52,26 @@ review-runs:
 
 # Each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 .PHONY: crossings iip3-sweep
-crossings: gds
+crossings: gds model
 	$(PYTHON) tools/crossings.py --out build/crossings --report doc/runs/crossings.md --workers 2
 
 # Transistor IIP3 at every code and signed-off corner, four corners at a time
-iip3-sweep: gds
+iip3-sweep: gds model
 	$(PYTHON) tools/iip3_sweep.py --out build/sweep --report doc/runs/iip3_sweep.md --workers 4
+
+# DATASHEET
+# The frequency curves take each corner's trim code from a sign-off run, or from
+# CODES=tt=6,ss_hot=10,... where given.
+SIGNOFF_RUN ?= build/signoff/noolin
+CODES ?=
+.PHONY: frequency power-sweep plots
+frequency: gds
+	$(PYTHON) tools/datasheet_plots.py frequency --signoff $(SIGNOFF_RUN) $(if $(CODES),--codes $(CODES)) \
+		--out build/frequency --report doc/runs/frequency.md
+
+# Two-tone and single-tone levels against input power at tt, two runs at a time
+power-sweep: gds
+	$(PYTHON) tools/power_sweep.py --out build/power_sweep --report doc/runs/power_sweep.md --workers 2
+
+plots:
+	$(PYTHON) tools/datasheet_plots.py plots --signoff $(SIGNOFF_RUN) --out doc/plots

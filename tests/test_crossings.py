@@ -100,11 +100,11 @@ def test_limit_text_names_both_sides():
 
 
 # IIP3 AGAINST CODE
-def trim_log(rows=None, picked="picked code 5, predicted 17.51 dBm; search took 213 s, ngspice CPU 212.6 s"):
+def trim_log(rows=None, picked="picked code 5, model 17.51 dBm; search took 213 s, ngspice CPU 212.6 s"):
     rows = rows if rows is not None else [
-        f"{code:4d}  {10 + code - 0.5 * max(code - 6, 0) ** 1.5:7.2f}  {10.0:7.2f}  {12.0:7.2f}  {9 + code / 2:7.2f}"
+        f"{code:4d}  {10 + code - 0.5 * max(code - 6, 0) ** 1.5:7.2f}  {10.0:7.2f}  {12.0:7.2f}  {9 + code / 2:7.2f}  {9.5:7.2f}  {11.0:7.2f}"
         for code in range(16)]
-    return "\n".join(["corner tt; ls 2.25 nH", picked, "code  two-tone (dBm)  low  high  predicted (dBm)",
+    return "\n".join(["corner tt; ls 2.25 nH", picked, "code  two-tone (dBm)  low  high  model (dBm)  low  high",
                       *rows, "whole bench took 2100 s, ngspice CPU 2090 s"]) + "\n"
 
 
@@ -118,8 +118,8 @@ def test_trim_log_gives_every_code():
 
 @pytest.mark.parametrize("broken", ["drop", "garble", "twice", "nan", "pick", "end"])
 def test_garbled_trim_log_fails(broken):
-    rows = [f"{code:4d}  {10.0 + code:7.2f}  {10.0:7.2f}  {12.0:7.2f}  {9.0:7.2f}" for code in range(16)]
-    picked = "picked code 5, predicted 17.51 dBm; search took 213 s"
+    rows = [f"{code:4d}  {10.0 + code:7.2f}  {10.0:7.2f}  {12.0:7.2f}  {9.0:7.2f}  {8.0:7.2f}  {9.0:7.2f}" for code in range(16)]
+    picked = "picked code 5, model 17.51 dBm; search took 213 s"
     if broken == "drop":
         del rows[7]
     elif broken == "garble":
@@ -127,7 +127,7 @@ def test_garbled_trim_log_fails(broken):
     elif broken == "twice":
         rows[8] = rows[7]
     elif broken == "nan":
-        rows[7] = "   7      nan     nan     nan    9.00"
+        rows[7] = "   7      nan     nan     nan    9.00    8.00    9.00"
     elif broken == "pick":
         picked = "picked code five"
     text = trim_log(rows, picked)

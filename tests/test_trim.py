@@ -1,7 +1,5 @@
-import cmath
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,39 +8,25 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 import fit  # noqa: E402
-import review_runs  # noqa: E402
+import model  # noqa: E402
 import trim  # noqa: E402
 
-LABELS = ("s", "x", "y", "out", "vpd", "ga", "gb", "gm")
+OMEGA = trim.OMEGA
 
 
-def network(h=None, z=None):
-    """Network with every response zero except those given, z as {(port, band, node): value}."""
-    responses = {label: 0j for label in LABELS}
-    responses.update(h or {})
-    impedances = {port: {band: {label: 0j for label in LABELS} for band in trim.FREQUENCIES} for port in trim.PORTS}
-    for (port, band, node), value in (z or {}).items():
-        impedances[port][band][node] = value
-    return trim.Network(responses, impedances)
+def known_network(seed=3):
+    """Admittance and gate transfers with unequal entries, so that a transpose or a swap shows."""
+    generator = np.random.default_rng(seed)
+    admittance = generator.normal(size=(5, 5)) * 1e-3 + 1j * generator.normal(size=(5, 5)) * 1e-3
+    transfer = {label: generator.normal(size=5) + 1j * generator.normal(size=5) * 0.1 for label in trim.GATES}
+    voltages = generator.normal(size=(5, 5)) + 1j * generator.normal(size=(5, 5)) + 3 * np.eye(5)
+    return admittance, transfer, voltages
 
 
-def devices(m1a=None, m1b=None, m2=None, charge=None):
-    """Polynomials about zero; m1a and m2 as {(a, b): value}, m1b and the charge at out as coefficient lists."""
-    def two(terms):
-        table = np.zeros((4, 4))
-        for (a, b), value in (terms or {}).items():
-            table[a, b] = value
-        return fit.Polynomial2((0, 0), (1, 1), table, 0.0)
-
-    one = lambda coefficients: fit.Polynomial(0.0, 1.0, np.array(coefficients or [0.0, 0.0], dtype=float), 0.0)
-    return trim.Devices(two(m1a), one(m1b), two(m2), one(charge))
-
-
-def decibel(value):
-    return 20 * math.log10(abs(value))
+def write_columns(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
 
 
 # SEARCH
@@ -63,214 +47,248 @@ def test_empty_or_broken_curve_fails():
         trim.best_code({1: 2.0, 2: float("nan")})
 
 
-# COMPOSITION
-def test_single_cubic_gives_known_iip3():
-    amplitude, g1_out, g3 = trim.source_amplitude(), 4.0, -0.35
-    transfer = 0.8
-    case = network(h={"gb": transfer, "out": g1_out}, z={("b", "f0", "out"): -50.0})
-    prediction = trim.compose(case, devices(m1b=[0, 0, 0, g3]), amplitude)
-    drive = transfer * amplitude
-    fundamental = g1_out * amplitude - 50.0 * 9 / 4 * g3 * drive ** 3
-    product = -50.0 * 3 / 4 * g3 * drive ** 3
-    expected = trim.PIN_DBM + (decibel(fundamental) - decibel(product)) / 2
-    assert prediction.low_dbm == pytest.approx(expected, abs=1e-6)
-    assert prediction.high_dbm == pytest.approx(expected, abs=1e-6)
+def test_source_amplitude_of_minus_twenty_dbm():
+    # 10 uW available from 50 ohm needs 63.2 mV of EMF peak
+    assert trim.source_amplitude() == pytest.approx(0.063246, rel=1e-4)
+    assert trim.source_amplitude(-14.0) / trim.source_amplitude() == pytest.approx(10 ** 0.3, rel=1e-9)
 
 
-def test_doubling_the_cubic_costs_three_db():
-    amplitude = trim.source_amplitude()
-    case = network(h={"gb": 1.0, "out": 4.0}, z={("b", "f0", "out"): -50.0})
-    once = trim.compose(case, devices(m1b=[0, 0, 0, -0.01]), amplitude).iip3_dbm
-    twice = trim.compose(case, devices(m1b=[0, 0, 0, -0.02]), amplitude).iip3_dbm
-    assert once - twice == pytest.approx(10 * math.log10(2), abs=0.01)
+# READING
+def test_complex_columns_pair_up(tmp_path):
+    path = tmp_path / "ac.txt"
+    write_columns(path, ["frequency", "v(s)", "v(s)", "i(vsense_s)", "i(vsense_s)"],
+                  [[1e8, 1.0, 2.0, -3.0, 4.0], [7.25e9, 5.0, -6.0, 7.0, 8.0]])
+    scale, columns = trim.read_columns(path)
+    assert list(scale) == [1e8, 7.25e9]
+    assert columns["v(s)"][1] == 5 - 6j
+    assert columns["i(vsense_s)"][0] == -3 + 4j
 
 
-def two_device_case(share):
-    """M1a between s and x and M1b at x, with a share of M1a's current reaching the output."""
-    c1, gate = 2.5 * cmath.exp(-0.2j), 0.9 * cmath.exp(0.05j)
-    h = {"s": 0.5, "x": 0.5 * c1, "gb": 0.5 * c1 * gate, "out": 6.0}
-    z = {("a", "f0", "out"): -60.0 * share, ("b", "f0", "out"): -60.0}
-    return network(h, z), c1, gate
+def test_real_columns_stay_real(tmp_path):
+    path = tmp_path / "sweep.txt"
+    write_columns(path, ["v-sweep", "v(s)", "i(vsense_s)"], [[0.1 * k, k, -2.0 * k] for k in range(12)])
+    table = trim.sweep(path, ["i(vsense_s)", "v(s)"])
+    assert table.shape == (12, 2)
+    assert table[3, 0] == -6.0 and table[3, 1] == 3.0
 
 
-@pytest.mark.parametrize("share", [0.5, 1.0])
-def test_null_where_m1a_cubic_reaches_x(share):
-    """i = g3a vs^3 from x to s and g3b vg^3 from x to ground cancel where their outputs do."""
-    case, c1, gate = two_device_case(share)
-    amplitude, g3a = 1e-3, 0.2
-    null = -g3a * share / (c1 * gate) ** 3
-    assert abs(null.imag) > 0
-    magnitude = abs(null)
-    phase = cmath.phase(null)
-
-    # a real g3b can only meet the magnitude, so compare against the complex-free null
-    def reading(g3b):
-        return trim.compose(case, devices(m1a={(3, 0): g3a}, m1b=[0, 0, 0, g3b]), amplitude)
-
-    near = reading(magnitude * math.copysign(1, math.cos(phase)))
-    far = reading(2 * magnitude * math.copysign(1, math.cos(phase)))
-    off = reading(0.0)
-    assert near.iip3_dbm > off.iip3_dbm + 3
-    assert near.iip3_dbm > far.iip3_dbm + 3
+@pytest.mark.parametrize("text, message", [
+    ("a v(s)\n0 1\n0 garbled\n", "unreadable"),
+    ("a v(s)\n0 1\n0 1 2\n", "columns"),
+    ("a v(s)\n0 nan\n0 1\n", "non-finite"),
+    ("a v(s)\n", "no data"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_columns(path)
 
 
-def test_null_moves_with_the_share_of_m1a_current():
-    amplitude, g3a = 1e-3, 0.2
-    best = {}
-    for share in (0.5, 1.0):
-        case, c1, gate = two_device_case(share)
-        sign = math.copysign(1, (-g3a * share / (c1 * gate) ** 3).real)
-        candidates = {code: sign * code * 0.002 for code in range(1, 16)}
-        curve = {code: trim.compose(case, devices(m1a={(3, 0): g3a}, m1b=[0, 0, 0, value]), amplitude).iip3_dbm
-                 for code, value in candidates.items()}
-        best[share] = candidates[trim.best_code(curve)]
-        expected = abs(g3a * share / (c1 * gate) ** 3)
-        assert abs(best[share]) == pytest.approx(expected, abs=0.002)
-    assert abs(best[0.5]) < abs(best[1.0])
-
-
-def test_second_order_interaction_is_known():
-    amplitude, g2, g3 = 1e-3, 0.05, -0.01
-    z_difference, z_second = 40 - 30j, -25 + 10j
-    case = network(h={"gb": 1.0, "out": 5.0},
-                   z={("b", "fd", "gb"): z_difference, ("b", "f2", "gb"): z_second, ("b", "f0", "out"): -50.0})
-    prediction = trim.compose(case, devices(m1b=[0, 0, g2, g3]), amplitude)
-
-    u = amplitude
-    difference = z_difference * g2 * u * u
-    harmonic = z_second * g2 * u * u / 2
-    low = 3 / 4 * g3 * u ** 3 + g2 * u * difference.conjugate() + g2 * u * harmonic
-    high = 3 / 4 * g3 * u ** 3 + g2 * u * difference + g2 * u * harmonic
-    fundamental = 5.0 * amplitude
-    expected_low = trim.PIN_DBM + (decibel(fundamental) - decibel(-50.0 * low)) / 2
-    expected_high = trim.PIN_DBM + (decibel(fundamental) - decibel(-50.0 * high)) / 2
-    assert expected_low != pytest.approx(expected_high, abs=0.1)
-    assert prediction.low_dbm == pytest.approx(expected_low, abs=0.01)
-    assert prediction.high_dbm == pytest.approx(expected_high, abs=0.01)
-    assert prediction.iip3_dbm == min(prediction.low_dbm, prediction.high_dbm)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_worse_side_in_both_orders(sign):
-    amplitude = 1e-3
-    case = network(h={"gb": 1.0, "out": 5.0},
-                   z={("b", "fd", "gb"): 30 * sign * 1j, ("b", "f2", "gb"): 20j, ("b", "f0", "out"): -50.0})
-    prediction = trim.compose(case, devices(m1b=[0, 0, 0.05, -0.01]), amplitude)
-    assert prediction.iip3_dbm == min(prediction.low_dbm, prediction.high_dbm)
-    assert abs(prediction.low_dbm - prediction.high_dbm) > 0.1
-    assert (prediction.low_dbm < prediction.high_dbm) == (sign < 0)
-
-
-def test_source_amplitude_of_available_power():
-    assert trim.source_amplitude(-20) == pytest.approx(0.0632456, rel=1e-5)
-    assert trim.source_amplitude(-14) / trim.source_amplitude(-20) == pytest.approx(10 ** 0.3, rel=1e-9)
-
-
-@pytest.mark.parametrize("code, levels", [(5, [1.2, 0, 1.2, 0]), (10, [0, 1.2, 0, 1.2]), (0, [0, 0, 0, 0])])
-def test_code_bits_in_order(code, levels):
-    lines = trim.set_code(code, 1.2)
-    assert lines == [f"alter vcode{bit} dc = {level:.6g}" for bit, level in enumerate(levels)]
-
-
-# NETLIST READING
-def test_gate_nets_of_the_schematic():
-    gates = trim.gate_nets(trim.expand(CASES / "trim_core_schematic.sp"))
-    assert gates == {"ga": "xcore.vb1", "gb": "xcore.xpd.gate", "gm": "xcore.vb2"}
-
-
-def test_gate_nets_of_the_flat_extraction():
-    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
-    assert gates == {"ga": "xcore.vb1", "gb": "xcore.xpd_gate", "gm": "xcore.vb2"}
-
-
-def test_renamed_block_fails():
-    # trim_core.sp calls the post-distortion block Xaux, so neither spelling of xpd.gate is there
-    with pytest.raises(trim.TrimError, match="neither of xcore.xpd.gate and xcore.xpd_gate"):
-        trim.gate_nets(trim.expand(CASES / "trim_core.sp"))
-
-
-def test_both_spellings_fail():
-    with pytest.raises(trim.TrimError, match="xcore.xpd.gate and xcore.xpd_gate of"):
-        trim.gate_nets(trim.expand(CASES / "trim_core_both.sp"))
-
-
-def test_missing_core_net_fails():
-    text = (CASES / "trim_core_flat.sp").read_text().replace("vb2", "vbias2")
-    with pytest.raises(trim.TrimError, match="xcore.vb2"):
-        trim.gate_nets(text)
-
-
-def test_core_missing_fails():
-    with pytest.raises(trim.TrimError, match="noolin_core"):
-        trim.gate_nets(".subckt cg_stage s x vb1 vss\n.ends cg_stage\n")
-
-
-def test_nodes_of_every_element_kind():
-    cells = trim.subcircuits(".subckt cell a b\nR1 a n1 1k\nC1 n1 n2 1f\nM1 d g s bulk nch w=1u\n"
-                             "X1 n3 n4 sub w=2u\n.ends cell\n")
-    assert cells["cell"].nodes == {"a", "b", "n1", "n2", "d", "g", "s", "bulk", "n3", "n4"}
-
-
-def test_inductors_read_from_the_macro():
-    inductors, wire = trim.macro_parts(CASES / "trim_macro.sp")
-    assert inductors == pytest.approx({"ls": 1.1e-9, "l2": 0.9e-9, "ld": 2.2e-9, "lo": 3.3e-9})
-    assert wire == "Xwire s x y out 0 wire_load"
-
-
-def test_macro_without_wire_load():
-    inductors, wire = trim.macro_parts(CASES / "trim_macro_no_wire.sp")
-    assert inductors["lo"] == pytest.approx(3.3e-9)
-    assert wire is None
-
-
-def test_wire_load_on_a_net_that_the_deck_lacks_fails():
-    with pytest.raises(trim.TrimError, match="xcore_tap"):
-        trim.macro_parts(CASES / "trim_macro_wire_inside.sp")
-
-
-def test_missing_inductor_fails():
-    with pytest.raises(trim.TrimError, match="ld"):
-        trim.macro_parts(CASES / "trim_macro_no_ld.sp")
-
-
-@pytest.mark.parametrize("text, value", [("1.2n", 1.2e-9), ("20u", 2e-5), ("3meg", 3e6), ("0.5", 0.5)])
-def test_spice_numbers(text, value):
-    assert trim.number(text) == pytest.approx(value)
-
-
-def test_bad_number_fails():
-    with pytest.raises(trim.TrimError):
-        trim.number("1.2x3")
-
-
-# RESULTS
-def test_garbled_sweep_fails():
-    with pytest.raises(trim.TrimError, match="unreadable"):
-        trim.read_table(CASES / "trim_sweep_garbled.txt", 3)
-
-
-def test_missing_sweep_fails(tmp_path):
-    with pytest.raises(trim.TrimError, match="not written"):
-        trim.read_table(tmp_path / "m1b_3.txt", 3)
+def test_missing_file_and_missing_column_fail(tmp_path):
+    with pytest.raises(trim.TrimError, match="was not written"):
+        trim.read_columns(tmp_path / "absent.txt")
+    path = tmp_path / "sweep.txt"
+    write_columns(path, ["v-sweep", "v(s)"], [[k, k] for k in range(12)])
+    with pytest.raises(trim.TrimError, match="lacks i"):
+        trim.sweep(path, ["v(s)", "i(vsense_s)"])
 
 
 def test_short_sweep_fails(tmp_path):
-    path = tmp_path / "m2.txt"
-    path.write_text(" v-sweep v(y) v(g) i\n" + "".join(f" {k} 1.0 0.4 1e-3\n" for k in range(5)))
-    with pytest.raises(trim.TrimError, match="short"):
-        trim.read_table(path, 3)
+    path = tmp_path / "sweep.txt"
+    write_columns(path, ["v-sweep", "v(s)"], [[k, k] for k in range(4)])
+    with pytest.raises(trim.TrimError, match="at least 10"):
+        trim.sweep(path, ["v(s)"])
 
 
-def test_missing_printed_value_fails():
-    with pytest.raises(trim.TrimError, match="printed no"):
-        trim.network_of({"h3_f0_s_r": 1.0}, 3, LABELS)
+# NETWORK
+def test_network_from_five_excitations_is_exact():
+    admittance, transfer, voltages = known_network()
+    network = trim.solve_network(voltages, admittance @ voltages,
+                                 {label: row @ voltages for label, row in transfer.items()}, trim.FREQUENCY)
+    assert np.allclose(network.admittance, admittance, rtol=1e-9, atol=1e-15)
+    assert not np.allclose(network.admittance, admittance.T)
+    for label in trim.GATES:
+        assert np.allclose(network.transfer[label], transfer[label], rtol=1e-9)
+    assert np.allclose(network.source, voltages[:, 0])
 
 
-def test_fallen_back_operating_point_fails():
-    with pytest.raises(trim.spice.SimulationError):
-        trim.check_log("Note: Transient op started\ncharacterisation done\n", "deck", "characterisation done")
-    with pytest.raises(trim.spice.SimulationError):
-        trim.check_log("Doing analysis\n", "deck", "characterisation done")
+def test_excitations_that_repeat_fail():
+    admittance, transfer, voltages = known_network()
+    voltages[:, 3] = voltages[:, 2]
+    with pytest.raises(trim.TrimError, match="do not determine"):
+        trim.solve_network(voltages, admittance @ voltages, {}, trim.FREQUENCY)
+
+
+def test_excitation_files_give_the_network(tmp_path):
+    admittance, transfer, voltages = known_network(5)
+    currents = admittance @ voltages
+    gates = {label: row @ voltages for label, row in transfer.items()}
+    names = ["frequency"]
+    for name in (*trim.NODES, *trim.GATES.values(), *trim.SENSES):
+        names += [name, name]
+    for index, excitation in enumerate(trim.EXCITATIONS):
+        row = [trim.FREQUENCY]
+        for value in (*voltages[:, index], *(gates[label][index] for label in trim.GATES), *currents[:, index]):
+            row += [value.real, value.imag]
+        write_columns(tmp_path / f"ac_4_{excitation}.txt", names, [row])
+    network = trim.network_at(tmp_path, 4)
+    assert np.allclose(network.admittance, admittance, rtol=1e-7, atol=1e-12)
+    assert np.allclose(network.transfer["b"], transfer["b"], rtol=1e-7)
+    with pytest.raises(trim.TrimError, match="no AC run"):
+        trim.network_at(tmp_path, 4, frequency=1e9)
+
+
+# MODEL PARAMETERS
+def polynomial2(terms, order=5):
+    table = np.zeros((order + 1, order + 1))
+    for (a, b), value in terms.items():
+        table[a, b] = value
+    return fit.Polynomial2((0.0, 0.0), (1.0, 1.0), table, 0.0)
+
+
+def devices(m1a=None, m1b=None, m2=None, charge=None):
+    one = lambda coefficients: fit.Polynomial(0.0, 1.0, np.array(coefficients, dtype=float), 0.0)
+    return trim.Devices(polynomial2(m1a or {}), one(m1b or [0.0] * 8), polynomial2(m2 or {}),
+                        one(charge or [0.0] * 5))
+
+
+def bare_network(transfer=None):
+    gates = {label: np.zeros(5, dtype=complex) for label in trim.GATES}
+    gates.update(transfer or {})
+    return trim.Network(trim.FREQUENCY, np.zeros((5, 5), dtype=complex), gates, np.zeros(5, complex),
+                        {label: 0j for label in trim.GATES})
+
+
+@pytest.mark.parametrize("gm, gds", [(-0.04, 0.002), (-0.002, 0.04)])
+def test_m1a_slopes_leave_s_and_enter_x(gm, gds):
+    gate = np.array([0, 0.2, 0.1, 0, 0], dtype=complex)
+    table = trim.device_admittance(devices(m1a={(1, 0): gm, (0, 1): gds}), bare_network({"a": gate}).transfer)
+    s, x = 1, 2
+    assert table[x, s] == pytest.approx(gm * 0.8 - gds * 0.2)
+    assert table[x, x] == pytest.approx(gds * 0.9 - gm * 0.1)
+    assert np.allclose(table[s], -table[x])
+    assert np.allclose(table[[0, 3, 4]], 0)
+
+
+def test_m1b_and_m2_slopes_land_on_their_rows():
+    transfer = {"b": np.array([0, 0, 0.97, 0, 0], dtype=complex), "m": np.array([0, 0, 0, 0.03, 0.01], dtype=complex)}
+    table = trim.device_admittance(devices(m1b=[0, 1.5e-3] + [0.0] * 6, m2={(1, 0): 0.03, (0, 1): -0.0015}),
+                                   bare_network(transfer).transfer)
+    x, y, o = 2, 3, 4
+    assert table[x, x] == pytest.approx(1.5e-3 * 0.97)
+    assert table[y, y] == pytest.approx(0.03 * 0.97 + 0.0015 * 0.03)
+    assert table[y, o] == pytest.approx(-0.0015 * 0.99 - 0.03 * 0.01)
+    assert np.allclose(table[o], -table[y])
+
+
+def operating(nodes=(0.0, 0.003, 1.19, 1.194, 0.03)):
+    return trim.OperatingPoint(np.array(nodes), np.array([0, -2.9e-3, 3.1e-3, 5.1e-3, -5.0e-3]),
+                               {"a": 0.49, "b": 0.74, "m": 0.41}, 3.3e-4)
+
+
+def test_parameters_split_the_admittance_into_conductance_and_capacitance():
+    network = bare_network()
+    network.admittance[1, 2] = 2e-3 + 1j * OMEGA * 40e-15
+    network.admittance[2, 1] = -5e-3 - 1j * OMEGA * 3e-15
+    values = trim.parameters(operating(), network, devices())
+    assert values["g_sx"] == pytest.approx(2e-3) and values["c_sx"] == pytest.approx(40e-15)
+    assert values["g_xs"] == pytest.approx(-5e-3) and values["c_xs"] == pytest.approx(-3e-15)
+    assert values["v0_x"] == 1.19 and values["i0_s"] == -2.9e-3 and values["idd"] == 3.3e-4
+
+
+def test_parameters_keep_the_network_whole_once_the_slopes_move_to_the_devices():
+    admittance, transfer, _ = known_network()
+    network = trim.Network(trim.FREQUENCY, admittance, transfer, np.zeros(5, complex), {})
+    parts = devices(m1a={(1, 0): -0.04, (0, 1): 0.002}, m1b=[0, 1e-3] + [0.0] * 6, m2={(1, 0): 0.03, (0, 1): -0.001})
+    values = trim.parameters(operating(), network, parts)
+    rest = np.array([[values[f"g_{r}{c}"] + 1j * OMEGA * values[f"c_{r}{c}"] for c in trim.PORTS] for r in trim.PORTS])
+    real = {label: row.real for label, row in transfer.items()}
+    assert np.allclose(rest + trim.device_admittance(parts, real), admittance, rtol=1e-9, atol=1e-15)
+    assert values["kb_x"] == pytest.approx(transfer["b"][2].real)
+    assert not any(name.startswith(("ta_", "tb_", "tm_")) for name in values)
+
+
+def test_parameters_name_every_model_parameter():
+    parts = devices(m1a={(3, 0): -0.45, (0, 5): 1.0}, m1b=[0, 1, 2, 3, 4, 5, 6, 7], m2={(3, 2): 0.1},
+                    charge=[0, 70e-15, 4e-15, 3e-16, -1e-16])
+    values = trim.parameters(operating(), bare_network(), parts, noise_v=1e-9)
+    assert set(values) == set(model.PARAMETERS)
+    assert values["a_3_0"] == -0.45 and values["a_0_5"] == 1.0 and values["m_3_2"] == 0.1
+    assert values["b_7"] == 7 and values["q_3"] == 3e-16 and values["noise_v"] == 1e-9
+
+
+def test_swings_follow_the_source_transfers():
+    network = bare_network()
+    network.source[:] = [0.35, 0.35, 1.3, 0.73, 3.3]
+    network.source_gates.update({"a": 0.012, "b": 1.27, "m": 0.73})
+    swing = trim.swings(network, 0.2)
+    assert swing["a"] == pytest.approx((2 * 1.2 * 0.338 * 0.2, 2 * 1.2 * 1.288 * 0.2))
+    assert swing["b"][0] == pytest.approx(2 * 1.2 * 1.27 * 0.2)
+    assert swing["o"][0] == pytest.approx(2 * 1.2 * 3.3 * 0.2)
+    assert swing["m"] == (trim.SWING_FLOOR, pytest.approx(2 * 1.2 * 2.57 * 0.2))
+
+
+def test_slope_against_its_sign_fails(tmp_path):
+    """A sweep whose M1a current rises with its source is a mislabelled or reversed column."""
+    network = bare_network()
+    network.source[:] = [0.35, 0.35, 1.3, 0.73, 3.3]
+    s, x = np.meshgrid(np.linspace(-0.16, 0.16, 23), np.linspace(0.75, 1.63, 30))
+    m1a = np.column_stack([s.ravel(), x.ravel(), np.full(s.size, 0.49), 0.04 * s.ravel() - 1e-3 * x.ravel()])
+    y, out = np.meshgrid(np.linspace(1.0, 1.4, 11), np.linspace(-1, 1, 21))
+    m2 = np.column_stack([y.ravel(), out.ravel(), np.full(y.size, 0.41), 0.03 * (y.ravel() - 0.41) - 1e-3 * out.ravel()])
+    gate = np.linspace(0.38, 1.1, 37)
+    m1b = np.column_stack([gate, gate + 0.45, 1e-3 * gate, np.zeros(gate.size)])
+    levels = np.column_stack([np.linspace(-0.8, 0.8, 17), np.full(17, 70e-15)])
+    sweeps = {"m1a": m1a, "m2": m2, "m1b": m1b, "out": levels}
+    op = operating((0.0, 0.003, 1.19, 1.194, 0.03))
+    found = trim.fit_devices(tmp_path, op, network, trim.source_amplitude(), sweeps)
+    assert found.m1a.term(1, 0) == pytest.approx(-0.04, rel=1e-6)
+    sweeps["m1a"] = m1a * np.array([1, 1, 1, -1])
+    with pytest.raises(trim.TrimError, match="M1a"):
+        trim.fit_devices(tmp_path, op, network, trim.source_amplitude(), sweeps)
+
+
+# DECKS
+def test_setup_lists_the_core_cells_and_codes(tmp_path):
+    header = tmp_path / "header.sp"
+    text = trim.setup_text(header, [".include core.sp"], ".options klu", codes=[6, 0])
+    lines = text.splitlines()
+    assert lines[0] == f".include {header}" and lines[1] == ".include core.sp"
+    for cell in trim.CELLS:
+        assert f".include {ROOT / cell}" in lines
+    assert ".options klu" in lines and "set codes = ( 6 0 )" in lines
+
+
+def test_model_core_writes_a_card_and_wrapper(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "osdi_path", lambda: tmp_path / "noolin.osdi")
+    (tmp_path / "noolin.osdi").write_text("")
+    values = {name: 0.0 for name in model.PARAMETERS}
+    lines = trim.model_core(tmp_path, 9, values)
+    assert lines[0].startswith(".control") and "pre_osdi" in lines[0]
+    card = (tmp_path / "model_code9.sp").read_text()
+    assert ".model noolin_code9 noolin_core_model" in card and ".subckt noolin_core" in card
+
+
+def test_model_core_with_a_missing_parameter_fails(tmp_path):
+    values = {name: 0.0 for name in model.PARAMETERS if name != "b_3"}
+    with pytest.raises(model.ModelError):
+        trim.model_core(tmp_path, 2, values)
+
+
+def test_two_tone_with_another_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "run_bench", lambda *arguments: "")
+    write_columns(tmp_path / "check_6.txt", ["a", "v(s)", "v(x)", "v(out)"], [[0, 0.0033, 1.1927, 0.03]])
+    reference = {6: operating((0.0, 0.0033, 1.1937, 1.194, 0.03))}
+    with pytest.raises(trim.TrimError, match="drew different circuits"):
+        trim.two_tone(tmp_path, tmp_path / "header.sp", [], [6], reference)
+    with pytest.raises(trim.TrimError, match="drew different circuits"):
+        trim.two_tone(tmp_path, tmp_path / "header.sp", [], [6], reference, tolerance=5e-4)
+
+
+def test_default_code_is_read_from_the_code_bench():
+    text = (ROOT / "benches" / "code.sp").read_text()
+    assert f".param code={trim.default_code()}" in text
 
 
 # COMMAND
@@ -284,6 +302,7 @@ def test_command_without_environment_fails():
     result = run_command(environment)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+    assert "iip3_dbm" not in result.stdout
 
 
 def test_command_with_broken_netlist_fails(tmp_path):
@@ -296,458 +315,18 @@ def test_command_with_broken_netlist_fails(tmp_path):
     result = run_command(environment)
     assert result.returncode != 0
     assert "trim:" in result.stderr
+    assert "iip3_dbm" not in result.stdout
 
 
-# SIGN CHECK
-def sign_case(m1b_slope, m2_slopes=(0.03, -1e-3), drain_capacitance=45e-15):
-    source, drain = np.meshgrid(np.linspace(-0.2, 0.2, 21), np.linspace(-0.5, 0.5, 21))
-    source, drain = source.ravel(), drain.ravel()
-    grid = np.column_stack([source, drain, np.zeros_like(source), 3e-3 - 0.05 * source + 1e-3 * drain])
-    gate = np.linspace(-0.4, 0.4, 801)
-    diagonal = np.column_stack([gate, gate, m1b_slope * gate])
-    source, drain = np.meshgrid(np.linspace(-0.2, 0.2, 41), np.linspace(-1.0, 1.0, 41))
-    source, drain = source.ravel(), drain.ravel()
-    m2 = np.column_stack([source, drain, np.zeros_like(source), 3e-3 + m2_slopes[0] * source + m2_slopes[1] * drain])
-    level = np.linspace(-1.0, 1.0, 41)
-    out = np.column_stack([level, np.full_like(level, drain_capacitance), np.zeros_like(level), np.zeros_like(level)])
-    current = np.linspace(-90e-6, 90e-6, 13)
-    mixer = np.column_stack([current, 0.75 + 1e4 * current, np.full_like(current, 7e-15)])
-    h = {"s": 0.5, "x": 1.2, "ga": 0.0, "gb": 1.1, "y": 0.2, "gm": 0.0, "out": 3.0, "vpd": 0.0}
-    op = {label: 0.0 for label in LABELS}
-    return op, network(h), {"m1a": grid, "m1b": diagonal, "m2": m2, "out": out, "mixer": mixer}
+# NOISE
+def test_core_noise_takes_the_load_out_in_quadrature():
+    assert trim.core_noise(1.0e-9, 0.6e-9) == pytest.approx(0.8e-9)
+    with pytest.raises(trim.TrimError, match="below"):
+        trim.core_noise(0.6e-9, 1.0e-9)
 
 
-@pytest.mark.parametrize("slope", [0.0, -2e-9, 1e-3])
-def test_off_or_running_m1b_passes_the_sign_check(slope):
-    op, case, sweeps = sign_case(slope)
-    trim.fit_devices(op, case, sweeps, trim.source_amplitude())
-
-
-def test_reversed_m1b_fails_the_sign_check():
-    op, case, sweeps = sign_case(-1e-3)
-    with pytest.raises(trim.TrimError, match="M1b"):
-        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
-
-
-@pytest.mark.parametrize("slopes", [(-0.03, -1e-3), (0.03, 1e-3)])
-def test_reversed_m2_fails_the_sign_check(slopes):
-    op, case, sweeps = sign_case(1e-3, m2_slopes=slopes)
-    with pytest.raises(trim.TrimError, match="M2"):
-        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
-
-
-def test_negative_drain_capacitance_fails_the_sign_check():
-    op, case, sweeps = sign_case(1e-3, drain_capacitance=-45e-15)
-    with pytest.raises(trim.TrimError, match="out capacitance"):
-        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
-
-
-def test_sweep_short_of_the_out_swing_fails():
-    op, case, sweeps = sign_case(1e-3)
-    sweeps["out"] = sweeps["out"][np.abs(sweeps["out"][:, 0]) < 0.3]
-    with pytest.raises(fit.FitError, match="out capacitance"):
-        trim.fit_devices(op, case, sweeps, trim.source_amplitude())
-
-
-# OUTPUT NODE
-def capacitance_case(order):
-    """Drain capacitance of 45 fF + 10 fF/V and mixer capacitance of 7 fF - 2 fF/V + 3 fF/V^2."""
-    op, case, sweeps = sign_case(1e-3)
-    level = sweeps["out"][:, 0]
-    sweeps["out"][:, 1] = 45e-15 + 10e-15 * level
-    current = np.linspace(-90e-6, 90e-6, 13)[::order]
-    gate = 0.75 + 1e4 * current
-    sweeps["mixer"] = np.column_stack([current, gate, 7e-15 - 2e-15 * (gate - 0.75) + 3e-15 * (gate - 0.75) ** 2])
-    return op, case, sweeps
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_charge_at_out_is_the_integral_of_both_capacitances(order):
-    op, case, sweeps = capacitance_case(order)
-    charge = trim.fit_devices(op, case, sweeps, trim.source_amplitude()).charge
-    assert charge.coefficients[1] == pytest.approx(52e-15, rel=1e-6)
-    assert charge.coefficients[2] == pytest.approx((10e-15 - 2e-15) / 2, rel=1e-6)
-    assert charge.coefficients[3] == pytest.approx(3e-15 / 3, rel=1e-6)
-
-
-def test_m2_follows_its_drain():
-    op, case, sweeps = sign_case(1e-3)
-    source, drain = sweeps["m2"][:, 0], sweeps["m2"][:, 1]
-    sweeps["m2"][:, 3] = 3e-3 + 0.03 * source - 1e-3 * drain - 2e-4 * drain ** 3 + 0.05 * source ** 2
-    m2 = trim.fit_devices(op, case, sweeps, trim.source_amplitude()).m2
-    assert m2.term(0, 3) == pytest.approx(-2e-4, rel=1e-6)
-    assert m2.term(2, 0) == pytest.approx(0.05, rel=1e-6)
-    assert m2.term(0, 1) == pytest.approx(-1e-3, rel=1e-6)
-
-
-def test_cubic_charge_at_out_gives_known_iip3():
-    amplitude, q3, voltage = trim.source_amplitude(), 2e-16, 4.0
-    impedance = 120 - 80j
-    case = network(h={"out": voltage}, z={("o", "f0", "out"): impedance})
-    prediction = trim.compose(case, devices(charge=[0, 0, 0, q3]), amplitude)
-    swing = voltage * amplitude
-    omega = lambda index: 2 * math.pi * index * trim.DIFFERENCE
-    fundamental = swing + impedance * 1j * omega(72) * 9 / 4 * q3 * swing ** 3
-    product = impedance * 1j * omega(71) * 3 / 4 * q3 * swing ** 3
-    expected = trim.PIN_DBM + (decibel(fundamental) - decibel(product)) / 2
-    assert prediction.low_dbm == pytest.approx(expected, abs=1e-6)
-
-
-def test_doubling_the_charge_costs_three_db():
-    amplitude = trim.source_amplitude()
-    case = network(h={"out": 4.0}, z={("o", "f0", "out"): -150.0})
-    once = trim.compose(case, devices(charge=[0, 0, 0, 1e-16]), amplitude).iip3_dbm
-    twice = trim.compose(case, devices(charge=[0, 0, 0, 2e-16]), amplitude).iip3_dbm
-    assert once - twice == pytest.approx(10 * math.log10(2), abs=0.01)
-
-
-@pytest.mark.parametrize("sign, change", [(1, "cancels"), (-1, "adds")])
-def test_charge_current_leads_its_charge(sign, change):
-    """A cubic current at x and a cubic charge at out cancel at 7.1 GHz only if the charge is differentiated."""
-    amplitude, g3, q3 = trim.source_amplitude(), -0.01, 1e-13
-    omega = 2 * math.pi * 71 * trim.DIFFERENCE
-    impedance = sign * -1j * 50.0 * g3 / (omega * q3)
-    case = network(h={"gb": 1.0, "out": 1.0}, z={("b", "f0", "out"): -50.0, ("o", "f0", "out"): impedance})
-    both = trim.compose(case, devices(m1b=[0, 0, 0, g3], charge=[0, 0, 0, q3]), amplitude)
-    alone = trim.compose(case, devices(m1b=[0, 0, 0, g3]), amplitude)
-    if change == "cancels":
-        assert both.low_dbm > alone.low_dbm + 40
-    else:
-        assert both.low_dbm == pytest.approx(alone.low_dbm - 10 * math.log10(2), abs=0.05)
-
-
-def test_m2_drain_cubic_gives_known_iip3():
-    amplitude, g3, voltage = trim.source_amplitude(), -3e-4, 4.0
-    case = network(h={"out": voltage}, z={("m", "f0", "out"): 40.0 - 10j})
-    prediction = trim.compose(case, devices(m2={(0, 3): g3}), amplitude)
-    swing = voltage * amplitude
-    fundamental = swing + (40.0 - 10j) * 9 / 4 * g3 * swing ** 3
-    product = (40.0 - 10j) * 3 / 4 * g3 * swing ** 3
-    expected = trim.PIN_DBM + (decibel(fundamental) - decibel(product)) / 2
-    assert prediction.low_dbm == pytest.approx(expected, abs=1e-6)
-    assert prediction.high_dbm == pytest.approx(expected, abs=1e-6)
-
-
-# MIXER LOAD
-def test_mixer_gate_is_found():
-    assert trim.mixer_gate((ROOT / "benches" / "mixer_load.sp").read_text()) == "gate"
-
-
-@pytest.mark.parametrize("name", ["mixer_load_two_gates.sp", "mixer_load_no_coupling.sp"])
-def test_ambiguous_or_missing_mixer_gate_fails(name):
-    with pytest.raises(trim.TrimError, match="gates coupled"):
-        trim.mixer_gate((CASES / name).read_text())
-
-
-def test_no_mixer_load_fails():
-    with pytest.raises(trim.TrimError, match="mixer_load"):
-        trim.mixer_gate(".subckt other in vss\n.ends other\n")
-
-
-def mixer_run(tmp_path, levels):
-    currents = trim.mixer_currents()
-    rows = "".join(f" {current:.6e} {0.75 + 1e4 * current:.6e}\n" for current in currents[:levels])
-    (tmp_path / "mixer.txt").write_text(" v-sweep v(xmixer.gate)\n" + rows)
-    found = {}
-    for index in range(len(currents)):
-        admittance = complex(3.2e-3, 2 * math.pi * trim.FREQUENCY * (25e-15 + 1e-15 * index))
-        found[f"mixer{index}_r"], found[f"mixer{index}_i"] = (-1 / admittance).real, (-1 / admittance).imag
-    return found
-
-
-def test_mixer_capacitance_is_read_from_the_admittance(tmp_path):
-    found = mixer_run(tmp_path, len(trim.mixer_currents()))
-    table = trim.mixer_table(tmp_path, found)
-    assert table[:, 0] == pytest.approx(trim.mixer_currents())
-    assert table[:, 2] == pytest.approx([25e-15 + 1e-15 * index for index in range(len(table))], rel=1e-9)
-
-
-def test_missing_mixer_level_fails(tmp_path):
-    found = mixer_run(tmp_path, len(trim.mixer_currents()) - 1)
-    with pytest.raises(trim.TrimError, match="levels"):
-        trim.mixer_table(tmp_path, found)
-
-
-def test_unprinted_mixer_admittance_fails(tmp_path):
-    found = mixer_run(tmp_path, len(trim.mixer_currents()))
-    del found["mixer4_i"]
-    with pytest.raises(trim.TrimError, match="printed no mixer4"):
-        trim.mixer_table(tmp_path, found)
-
-
-def test_mixer_levels_span_zero():
-    currents = trim.mixer_currents()
-    assert min(abs(current) for current in currents) < 1e-12
-    assert currents[0] < 0 < currents[-1]
-
-
-# DECK TEXT
-INDUCTORS = {"ls": 1e-9, "l2": 1e-9, "ld": 1e-9, "lo": 1e-8}
-
-
-def test_deck_moves_out_and_the_mixer_gate():
-    circuit = trim.circuit_text(CASES / "trim_core_schematic.sp", {"noolin_core"}, INDUCTORS,
-                                "Xwire s x y out 0 wire_load", trim.source_amplitude(), "gate")
-    assert "XLo out lo_return inductor" in circuit and "Vlo lo_return 0 dc 0" in circuit
-    assert "Iport_o out 0 dc 0 ac 0" in circuit
-    assert "Imixer 0 xmixer.gate dc 0" in circuit
-    gates = trim.gate_nets(trim.expand(CASES / "trim_core_schematic.sp"))
-    control = trim.characterisation_control(gates, [0, 5], 5, 1.2, "gate")
-    assert control.count("ac lin 1 ") == len(trim.mixer_currents()) + 2 * len(trim.out_levels())
-    assert control.count("ac lin 3 ") == 2 * (1 + len(trim.PORTS))
-    assert control.rindex("alter imixer dc = 0") > control.index("print mixer12_r")
-    assert control.rindex("alter vlo dc = 0") < control.index("dc imixer")
-
-
-def test_deck_reads_nets_and_return_sources_only():
-    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
-    control = trim.characterisation_control(gates, [0, 5], 5, 1.2, "gate")
-    assert "@" not in control.replace("@vtone1", "").replace("@iport_", "")
-    assert "wrdata m1b_5.txt v(xcore.xpd_gate) v(x) i(vld) i(vforce) i(vls) i(vlo)" in control
-    assert "wrdata m1a.txt v(s) v(x) v(xcore.vb1) i(vls)" in control
-    assert "wrdata m2.txt v(y) v(out) v(xcore.vb2) i(vld) i(vforce) i(vls)" in control
-    # the sweep with M1b off runs at code 0, ahead of the codes
-    off = control.index("wrdata m1b_off.txt")
-    assert control.rindex("alter vcode3 dc = 0", 0, off) > control.rfind("alter vcode3 dc = 1.2", 0, off)
-    assert off < control.index("* CODE 0")
-
-
-@pytest.mark.parametrize("wire", ["Xwire s x y out 0 wire_load", None])
-def test_deck_with_or_without_wire_load(wire):
-    circuit = trim.circuit_text(CASES / "trim_core_schematic.sp", {"noolin_core"}, INDUCTORS, wire,
-                                trim.source_amplitude(), "gate")
-    assert ("wire_load.sp" in circuit) == (wire is not None)
-    assert ("Xwire s x y out 0 wire_load" in circuit) == (wire is not None)
-
-
-def test_deck_saves_every_vector_that_it_reads():
-    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
-    control = trim.characterisation_control(gates, [0, 5], 5, 1.2, "gate")
-    lines = control.splitlines()
-    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
-    assert len(saves) == 1
-    assert saves[0] < min(index for index, line in enumerate(lines) if line.split()[:1] in (["op"], ["dc"], ["ac"]))
-    saved = set(re.findall(r"[vi]\([^()]*\)", lines[saves[0]]))
-    read = set(re.findall(r"[vi]\([^()]*\)", "\n".join(lines[saves[0] + 1:])))
-    assert read and read <= saved
-    assert {"v(xcore.xpd_gate)", "v(ld_return)", "v(xmixer.gate)", "i(vlo)"} <= saved
-
-
-def test_search_deck_runs_klu_then_sparse(tmp_path, monkeypatch):
-    decks = []
-
-    def stop(deck, folder):
-        decks.append(deck.read_text())
-        raise trim.spice.SimulationError("stopped before ngspice")
-
-    monkeypatch.setattr(trim.spice, "run", stop)
-    gates = trim.gate_nets(trim.expand(CASES / "trim_core_flat.sp"))
-    context = trim.Context(gates, INDUCTORS, "gate", 1.2, trim.source_amplitude(), "trim bench, tt\n")
-    notes = []
-    with pytest.raises(trim.spice.SimulationError, match="stopped"):
-        trim.search(tmp_path, context, [0], notes.append)
-    assert len(decks) == 2
-    first, second = (deck.split(".control") for deck in decks)
-    assert ".options klu" in first[0].splitlines()
-    assert "klu" not in first[1]
-    assert "klu" not in second[0] + second[1]
-    assert first[1] == second[1]
-    assert len(notes) == 1 and "Sparse" in notes[0]
-
-
-# CURRENTS AT THE RETURN SOURCES
-def m1b_sweeps(m1b, ro_share=0.0, drop=1.2, m2_slope=0.03, m1a_slope=4e-3):
-    """Sweeps forced and off, with M1b's current through Ld and L2 moving x, M1a and M2.
-
-    Source currents follow ngspice's sign: Vld carries Ld's current negative, Vls and Vlo positive.
-    """
-    gate = np.arange(-0.36, 0.3601, 0.02) + 0.8
-    x_off = gate + 0.4
-    tables = {}
-    for name, current in (("forced", m1b(gate)), ("off", np.zeros_like(gate))):
-        x = x_off - drop * current
-        m1a = 2.9e-3 + m1a_slope * (x - 1.2)
-        m2 = 3.5e-3 - m2_slope * drop * current
-        lo = m2 * (1 - ro_share)
-        force = np.full_like(gate, 2e-6 if name == "forced" else 0.0)
-        ld = -(m1a + current + m2 - force)
-        tables[name] = np.column_stack([gate, x, ld, force, m1a, lo])
-    return tables["forced"], tables["off"], gate
-
-
-def test_m1b_current_is_the_difference_of_the_sweeps():
-    law = lambda gate: 1e-4 * np.exp((gate - 0.8) / 0.1) - 0.02 * (gate - 0.8) ** 3
-    forced, off, gate = m1b_sweeps(law)
-    table = trim.m1b_table(forced, off)
-    assert table[:, 0] == pytest.approx(gate)
-    assert table[:, 2] == pytest.approx(law(gate), rel=1e-9, abs=1e-15)
-
-
-def test_ro_share_of_m2_leaves_a_small_error():
-    law = lambda gate: 1e-4 * np.exp((gate - 0.8) / 0.1)
-    forced, off, gate = m1b_sweeps(law, ro_share=0.017)
-    table = trim.m1b_table(forced, off)
-    assert np.max(np.abs(table[:, 2] / law(gate) - 1)) < 1e-3
-
-
-def test_m1b_off_gives_no_current():
-    forced, off, _ = m1b_sweeps(lambda gate: np.zeros_like(gate))
-    assert np.max(np.abs(trim.m1b_table(forced, off)[:, 2])) < 1e-15
-
-
-def test_swapped_m1b_sweeps_change_sign():
-    law = lambda gate: 1e-4 * np.exp((gate - 0.8) / 0.1)
-    forced, off, gate = m1b_sweeps(law)
-    assert trim.m1b_table(off, forced)[:, 2] == pytest.approx(-law(gate), rel=1e-9, abs=1e-15)
-
-
-def test_m1b_sweeps_at_different_drains_fail():
-    forced, off, _ = m1b_sweeps(lambda gate: np.zeros_like(gate))
-    off[:, 1] += 0.05
-    with pytest.raises(trim.TrimError, match="mV at x"):
-        trim.m1b_table(forced, off)
-
-
-def test_m1b_sweeps_of_unequal_length_fail():
-    forced, off, _ = m1b_sweeps(lambda gate: np.zeros_like(gate))
-    with pytest.raises(trim.TrimError, match="pair up"):
-        trim.m1b_table(forced, off[:-1])
-
-
-def test_m2_current_is_ld_less_ls():
-    source, drain = np.meshgrid(np.linspace(1.0, 1.4, 5), np.linspace(-1.0, 1.0, 21))
-    source, drain = source.ravel(), drain.ravel()
-    m2 = 3.5e-3 + 0.03 * (source - 1.2) - 1e-3 * drain
-    m1a = 2.9e-3 + 4e-3 * (source - 1.2)
-    raw = np.column_stack([source, drain, np.full_like(source, 0.3), -(m2 + m1a), np.zeros_like(source), m1a])
-    table = trim.m2_table(raw)
-    assert table[:, :3] == pytest.approx(raw[:, :3])
-    assert table[:, 3] == pytest.approx(m2, rel=1e-12)
-
-
-def test_m2_grid_of_wrong_width_fails():
-    with pytest.raises(trim.TrimError, match="columns"):
-        trim.m2_table(np.zeros((30, 4)))
-
-
-# CHARGE AT OUT
-def port_voltages(admittance):
-    """Voltages of out and y under ports o and m, for a two-port admittance in the order (out, y)."""
-    impedance = np.linalg.inv(np.array(admittance))
-    by_o = impedance @ np.array([-1.0, 0.0])
-    by_m = impedance @ np.array([1.0, -1.0])
-    return by_o[0], by_o[1], by_m[0], by_m[1]
-
-
-def test_admittance_with_y_held():
-    admittance = [[3e-3 + 2.5e-3j, -1e-3 - 0.4e-3j], [-3e-2 + 0.2e-3j, 4e-2 - 8e-3j]]
-    held = trim.held_admittance(*port_voltages(admittance))
-    assert held == pytest.approx(admittance[0][0], rel=1e-9)
-    # the admittance with y left free differs, so a one-port reading would be caught
-    out_o = port_voltages(admittance)[0]
-    assert abs(-1 / out_o - admittance[0][0]) > 0.05 * abs(admittance[0][0])
-
-
-def out_run(tmp_path, levels, inductance=1e-8):
-    """Capacitance at out of 45 fF + 10 fF/V besides Lo, behind M2 and a resonant y."""
-    omega = 2 * math.pi * trim.FREQUENCY
-    found = {}
-    rows = ""
-    for index, level in enumerate(trim.out_levels()):
-        capacitance = 45e-15 + 10e-15 * level
-        own = 2.5e-3 + 1j * (omega * capacitance - 1 / (omega * inductance))
-        gds = 1e-3 * (1 + level)
-        admittance = [[own + gds, -gds - 0.03], [-gds, gds + 0.03 + 2e-3 - 1e-3j]]
-        values = port_voltages(admittance)
-        for (port, label), value in zip([("o", "out"), ("o", "y"), ("m", "out"), ("m", "y")], values):
-            found[f"level{index}_{port}_{label}_r"], found[f"level{index}_{port}_{label}_i"] = value.real, value.imag
-        if index < levels:
-            rows += f" {level:.6e} {level + 0.002:.6e}\n"
-    (tmp_path / "out.txt").write_text(" v-sweep v(out)\n" + rows)
-    return found
-
-
-def test_capacitance_at_out_is_read_besides_lo(tmp_path):
-    found = out_run(tmp_path, len(trim.out_levels()))
-    table = trim.out_table(tmp_path, found, 1e-8)
-    levels = np.array(trim.out_levels())
-    assert table[:, 0] == pytest.approx(levels + 0.002)
-    assert table[:, 1] == pytest.approx(45e-15 + 10e-15 * levels, rel=1e-9)
-
-
-def test_wrong_lo_shifts_the_capacitance(tmp_path):
-    found = out_run(tmp_path, len(trim.out_levels()))
-    table = trim.out_table(tmp_path, found, 2e-8)
-    assert np.all(table[:, 1] < 45e-15 + 10e-15 * np.array(trim.out_levels()) - 10e-15)
-
-
-def test_missing_out_level_fails(tmp_path):
-    found = out_run(tmp_path, len(trim.out_levels()) - 1)
-    with pytest.raises(trim.TrimError, match="levels"):
-        trim.out_table(tmp_path, found, 1e-8)
-
-
-def test_unprinted_out_admittance_fails(tmp_path):
-    found = out_run(tmp_path, len(trim.out_levels()))
-    del found["level7_m_y_r"]
-    with pytest.raises(trim.TrimError, match="printed no level7_m_y"):
-        trim.out_table(tmp_path, found, 1e-8)
-
-
-@pytest.mark.parametrize("swing", [0.45, 0.6, 0.8])
-def test_out_levels_recover_a_known_charge_curve(swing):
-    # A capacitance of 45 fF, 10 fF/V and -4 fF/V^2 about 0.02 V, over the swings that out sees
-    levels = np.array(trim.out_levels()) + 0.02
-    deviation = levels - 0.02
-    capacitance = 45e-15 + 10e-15 * deviation - 4e-15 * deviation ** 2
-    polynomial = fit.fit1(levels, capacitance, 0.02, swing, trim.CHARGE_ORDER, "out capacitance")
-    assert polynomial.coefficients[:3] == pytest.approx([45e-15, 10e-15, -4e-15], rel=1e-6)
-
-
-def test_out_levels_too_few_for_the_charge_fit_fail():
-    levels = np.array(trim.out_levels())
-    with pytest.raises(fit.FitError, match="points"):
-        fit.fit1(levels, 45e-15 + 0 * levels, 0.0, 0.25, trim.CHARGE_ORDER, "out capacitance")
-
-
-def test_out_levels_span_zero():
-    levels = trim.out_levels()
-    assert min(abs(level) for level in levels) < 1e-12
-    assert levels[0] < 0 < levels[-1]
-
-
-# REVIEW RUNS
-def test_review_runs_find_the_wire_load():
-    assert review_runs.has_wires((CASES / "trim_macro.sp").read_text())
-    assert not review_runs.has_wires((CASES / "trim_macro_no_wire.sp").read_text())
-
-
-def test_review_runs_two_wire_loads_fail():
-    text = (CASES / "trim_macro.sp").read_text().replace("Xwire s x y out vss wire_load",
-                                                         "Xwire s x y out vss wire_load\nXwire2 s x y out vss wire_load")
-    with pytest.raises(trim.spice.SimulationError, match="more than one"):
-        review_runs.has_wires(text)
-
-
-@pytest.mark.parametrize("name, wires", [("trim_macro.sp", False), ("trim_macro.sp", True),
-                                         ("trim_macro_no_wire.sp", False), ("trim_macro_no_wire.sp", True)])
-def test_review_runs_copy_with_or_without_wire_load(tmp_path, monkeypatch, name, wires):
-    root = tmp_path / "root"
-    (root / "circuits").mkdir(parents=True)
-    (root / "circuits" / "noolin.sp").write_text((CASES / name).read_text())
-    monkeypatch.setattr(review_runs, "ROOT", root)
-    review_runs.copy_macro(tmp_path / "copy", wires)
-    copied = (tmp_path / "copy" / "noolin.sp").read_text()
-    assert review_runs.has_wires(copied) == (wires and name == "trim_macro.sp")
-    assert "XLo out vss inductor" in copied
-
-
-def test_still_gate_gets_a_full_fit():
-    # Cc cut from x leaves M1b's gate nearly still; its fit must still run at full order.
-    network = trim.Network({label: 1e-6 for label in ("s", "x", "y", "out", "ga", "gb", "gm")}, {})
-    swing = trim.swings(network, 1.0)["b"][0]
-    voltage = np.arange(*trim.DIAGONAL_SWEEP) + 0.8
-    current = 1e-4 * np.exp((voltage - 0.8) / 0.05)
-    polynomial = fit.fit1(voltage, current, 0.8, swing, trim.ORDER, "M1b")
-    assert swing == trim.SWING_FLOOR
-    assert polynomial.g1 == pytest.approx(1e-4 / 0.05, rel=1e-3)
+def test_noise_figure_of_a_known_density():
+    # 4 k 290 K 50 ohm is 8.0e-19 V^2/Hz, so the same again doubles the noise factor
+    density = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+    assert trim.noise_figure_db(density) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert trim.noise_figure_db(0.0) == 0.0

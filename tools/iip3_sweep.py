@@ -14,9 +14,9 @@ CODES = range(16)
 # The printed figures carry five digits, the log two decimals.
 AGREEMENT_DB = 0.01
 
-PICKED = re.compile(r"^picked code (\d+), predicted (\S+) dBm")
-TABLE_HEADER = re.compile(r"^code\s+two-tone \(dBm\)\s+low\s+high\s+predicted \(dBm\)\s*$")
-TABLE_ROW = re.compile(rf"^\s*(\d+)((?:\s+(?:{crossings.NUMBER})){{4}})\s*$")
+PICKED = re.compile(r"^picked code (\d+), model (\S+) dBm")
+TABLE_HEADER = re.compile(r"^code\s+two-tone \(dBm\)\s+low\s+high\s+model \(dBm\)\s+low\s+high\s*$")
+TABLE_ROW = re.compile(rf"^\s*(\d+)((?:\s+(?:{crossings.NUMBER})){{6}})\s*$")
 TABLE_END = "whole bench took"
 
 
@@ -36,7 +36,7 @@ class Curve:
 
 # TRIM LOG
 def read_trim_log(text, corner):
-    """Picked code and the two-tone and predicted IIP3 at every code, from trim.py's log."""
+    """Picked code and the two-tone and model IIP3 at every code, from trim.py's log."""
     curve = Curve(corner)
     lines = text.splitlines()
     picks = [PICKED.match(line) for line in lines if line.startswith("picked code")]
@@ -56,7 +56,7 @@ def read_trim_log(text, corner):
         code = int(match.group(1))
         if code in curve.two_tone:
             raise SweepError(f"trim log at {corner} holds code {code} twice")
-        iip3, _low, _high, predicted = (float(word) for word in match.group(2).split())
+        iip3, _low, _high, predicted, _model_low, _model_high = (float(word) for word in match.group(2).split())
         if not math.isfinite(iip3):
             raise SweepError(f"trim log at {corner}: two-tone IIP3 of code {code} is {iip3}")
         curve.two_tone[code] = iip3
@@ -117,7 +117,7 @@ def cell(value, bold):
 def table(curves):
     heading = ["code"]
     for curve in curves:
-        heading += [f"{curve.corner} two-tone", f"{curve.corner} predicted"]
+        heading += [f"{curve.corner} two-tone", f"{curve.corner} model"]
     lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     for code in CODES:
         cells = [str(code)]
@@ -151,8 +151,8 @@ def report(curves, command, commit, changed, started):
         "which runs `tools/trim.py --curve`).",
         "",
         "Each two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, and its IIP3 is the lower of the two "
-        "third-order products' figures, referred to the available power of one tone. The prediction is the "
-        "composition of the fitted devices in the linear network that the search ranks the codes by. "
+        "third-order products' figures, referred to the available power of one tone. The model figure is the "
+        "two-tone of the Verilog-A model with that code's parameters, which the search ranks the codes by. "
         "Code 0 turns M1b off. The figures at the code that the search picked are in bold. All figures are in dBm.",
         "",
     ]

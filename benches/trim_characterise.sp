@@ -1,0 +1,113 @@
+Noolin trim search, characterisation of the core at every code
+* The run folder's characterise_setup.sp supplies the corner, the core and its cells.
+.include characterise_setup.sp
+.include trim_circuit.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Every analysis otherwise keeps all 5,500 vectors of the extraction, and each let and
+* wrdata then searches them by name.
+save v(vdd) v(vpd) v(ld_return) v(code0_drive) v(code1_drive) v(code2_drive) v(code3_drive)
+save v(rfin) v(s) v(x) v(y) v(out) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o) i(vsense_dd)
+
+* SUPPLY AND DEFAULT CODE
+op
+let level = v(vdd)
+set supply = "$&level"
+let level = v(code0_drive)
+set default0 = "$&level"
+let level = v(code1_drive)
+set default1 = "$&level"
+let level = v(code2_drive)
+set default2 = "$&level"
+let level = v(code3_drive)
+set default3 = "$&level"
+destroy all
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  * CODE PINS
+  let code_value = $code
+  let level = $supply*(floor(code_value/1) - 2*floor(code_value/2))
+  alter vcode0 dc = $&level
+  let level = $supply*(floor(code_value/2) - 2*floor(code_value/4))
+  alter vcode1 dc = $&level
+  let level = $supply*(floor(code_value/4) - 2*floor(code_value/8))
+  alter vcode2 dc = $&level
+  let level = $supply*(floor(code_value/8) - 2*floor(code_value/16))
+  alter vcode3 dc = $&level
+
+  * OPERATING POINT
+  op
+  wrdata op_{$code}.txt v(rfin) v(s) v(x) v(y) v(out) v(vpd) v(ld_return) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o) i(vsense_dd)
+  let level = v(vpd) - v(ld_return)
+  set force = "$&level"
+  destroy all
+
+  * M1B ALONG ITS GATE AND DRAIN
+  * The current into the core at x less the current out of it at s is M1b's alone.
+  alter vforce dc = $force
+  alter rforce = 1e-3
+  dc vld -0.36 0.36 0.02
+  wrdata m1b_{$code}.txt v(xcore.xpd_gate) v(x) i(vsense_x) i(vsense_s)
+  alter rforce = 1e12
+  alter vforce dc = 0
+  destroy all
+
+  * LINEAR NETWORK, one excitation at a time
+  * ngspice drops the end point of a two-point sweep, so three points give 0.1, 7.25 and 14.4 GHz.
+  ac lin 3 0.1g 14.4g
+  wrdata ac_{$code}_tone.txt v(rfin) v(s) v(x) v(y) v(out) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+  destroy all
+  alter @vtone1[acmag] = 0
+  foreach port s x y o
+    alter @iport_{$port}[acmag] = 1
+    ac lin 3 0.1g 14.4g
+    wrdata ac_{$code}_{$port}.txt v(rfin) v(s) v(x) v(y) v(out) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+    alter @iport_{$port}[acmag] = 0
+    destroy all
+  end
+  alter @vtone1[acmag] = 1
+end
+
+* DEFAULT CODE
+alter vcode0 dc = $default0
+alter vcode1 dc = $default1
+alter vcode2 dc = $default2
+alter vcode3 dc = $default3
+
+* M1A OVER ITS SOURCE AND DRAIN
+dc vls -0.16 0.16 0.015 vld -0.44 0.44 0.03
+wrdata m1a.txt v(s) v(x) v(xcore.vb1) i(vsense_s)
+destroy all
+
+* M2 OVER ITS SOURCE AND DRAIN
+dc vld -0.2 0.2 0.04 vlo -1 1 0.1
+wrdata m2.txt v(y) v(out) v(xcore.vb2) i(vsense_y)
+destroy all
+
+* NETWORK AT OUT OVER THE LEVEL OF OUT
+foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+  alter vlo dc = $level
+  op
+  wrdata level_{$level}_op.txt v(out)
+  destroy all
+  ac lin 1 7.25g 7.25g
+  wrdata level_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+  destroy all
+  alter @vtone1[acmag] = 0
+  foreach port s x y o
+    alter @iport_{$port}[acmag] = 1
+    ac lin 1 7.25g 7.25g
+    wrdata level_{$level}_{$port}.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+    alter @iport_{$port}[acmag] = 0
+    destroy all
+  end
+  alter @vtone1[acmag] = 1
+end
+alter vlo dc = 0
+
+echo characterisation done
+.endc
+.end

@@ -1,0 +1,49 @@
+# Verilog-A model of the core
+
+The model (model/noolin.va, module `noolin_core_model`) stands in for the extracted core in the trim search and the mismatch run. It holds the core's linear network at its operating point, reduced to the five signal ports, and the nonlinear devices as polynomials. The lumped inductors, the 50-ohm source and the mixer load stay outside it, as they do around the extracted core, so the model and the transistors run in the same two-tone deck (benches/trim_two_tone.sp). `make model` compiles it with OpenVAF into build/model/noolin.osdi.
+
+## Ports and equations
+
+| port | net of the core |
+|---|---|
+| rfin | input, behind the input noise source |
+| s | M1a's source, Ls and Cin |
+| x | M1a's drain, M1b's drain and Cc |
+| y | M2's source, L2 and Ld |
+| out | M2's drain, Ro, Lo and the mixer load |
+| vdd, vss | supply |
+
+Every voltage is a deviation from the operating point (v0_n). With n and m running over the ports r, s, x, y and o:
+
+- The current into the model at port n is i0_n + sum over m of (g_nm dv_m + c_nm d(v_m)/dt).
+- The gates of M1a, M1b and M2 move with the ports by real ratios: dv_ga = sum of ka_m dv_m, and likewise kb and km. At 7.25 GHz their phase against the ports is under half a degree.
+- M1a carries sum of a_ij u^i w^j from x to s, with u = dv_s - dv_ga and w = dv_x - dv_ga, up to fifth order.
+- M1b carries sum of b_n dv_gb^n from x to vss, up to seventh order.
+- M2 carries sum of m_ij p^i q^j from y to out, with p = dv_y - dv_gm and q = dv_o - dv_gm, up to fifth order and third order in p.
+- The charge at out is q_2 dv_o^2 + q_3 dv_o^3 + q_4 dv_o^4.
+- The supply pin draws idd, and a series source at rfin carries the core's input noise noise_v.
+
+## Parameters from the core
+
+The search characterises the extracted core at each code in one deck (benches/trim_characterise.sp) and tools/trim.py turns the sweeps into one parameter set a code.
+
+| parameters | from |
+|---|---|
+| v0, i0, idd | operating point, currents at the zero-volt sense sources in each signal pin |
+| a, m | DC grids of M1a (source at Ls's return, drain at Ld's return) and M2 (y and out), least squares over 1.2 times the two-tone swing |
+| b | M1b's gate and drain swept together through the forced vpd, the current at x less the current at s |
+| k | AC runs at 7.25 GHz with five excitations (the source, then current into s, x, y and out), gate voltages against port voltages |
+| g, c | the same runs, the core's admittance at its pins less what the polynomials' linear terms add, split into real part and imaginary part over omega |
+| q | the core's capacitance at out over 17 levels of out, fitted and integrated, less its linear part |
+| noise_v | the transistors' input noise at 7.25 GHz at the picked code, less the mixer load's |
+
+The network is exact at 7.25 GHz. At 14.4 GHz the core's measured admittance differs from G + jwC mainly in the input capacitor's series loss, and at 100 MHz the inductors hold the ports.
+
+## Agreement
+
+The trim bench prints model_error_db, the model's IIP3 less the transistors' at the picked code. On the extracted core at the four corners (signoff sim of the trim bench on the tree that landed the model) it read 1.09 dB at tt, 0.19 dB at ss_hot, 1.10 dB at ss_cold and 0.91 dB at ff_cold, within the specification's 1.5 dB. At tt the model reads code 5 0.1 dB above code 6, while the transistors read code 6 1.0 dB above code 5, so the search gives away 1.0 dB there.
+
+We found two effects that the model leaves out.
+
+- The transistors put 8 to 10 dB more second harmonic at out and less at y than the model. M2's second-order current at 14.5 GHz does not leave the channel at the drain as it enters at the source, which a quasi-static polynomial from y to out cannot hold.
+- M1a's gate-source charge makes the capacitance at s fall by about 320 fF/V. Adding it as a charge at s moved the model 0.3 to 0.8 dB at codes 0, 5 and 6 without better agreement overall, so the model leaves it out.
