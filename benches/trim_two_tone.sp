@@ -33,7 +33,9 @@ foreach code $codes
   noise v(out) vtone1 lin 1 7.25g 7.25g 1
   setplot noise1
   let density = inoise_spectrum
+  let transfer = onoise_spectrum/inoise_spectrum
   echo "input_noise_{$code} = $&density"
+  echo "transfer_{$code} = $&transfer"
   destroy all
 end
 

@@ -164,3 +164,23 @@ The first cut met every row on the schematic. Its review worked seven cases thro
      - high
      - layout/rules.py holds every part of an N+ area to 20 um, and the layout fault is caught by it.
      - make check (layout/rules.py on the drawn core); the layout fault of noolin_core.toml
+   * - 25
+     - The transistor two-tone ran the corner's gear integration at 2 ps steps, which leaves a spurious third-order product on the extraction. Code 0 read 7.90 dBm at tt against 11.35 dBm under the trapezoidal rule and 11.40 dBm under gear at 1 ps, so pd_gain read 6.8 dB where the circuit gives 3.4 dB.
+     - high
+     - The trim bench's two-tones, of the transistors and of the model, run the trapezoidal rule at 2 ps. The recorded IIP3 against code was run again.
+     - trim bench at every corner (note "Integration method of the two-tone on the extraction")
+   * - 26
+     - With the integration fixed, the post-distortion improvement at tt was 3.4 dB against 5 dB. M1b's product cancels M2's, while M1a's lies nearly at right angles to both and stays.
+     - high
+     - L2 goes from 1.0 to 1.1 nH, which turns x so that the improvement reads 4.63 dB and the model's error at tt falls to 0.56 dB. Row pd_improvement stays open with three recorded attempts and its best figure.
+     - trim bench at tt (note "Post-distortion improvement after the integration fix"); signoff/pending
+   * - 27
+     - The model's polynomials hold only over the swing that they were fitted on. At code 1 at tt its operating point settled with s at -0.75 V, and the two-tone then stopped.
+     - medium
+     - Each model card sets .nodeset at the characterised operating point, and the two-tone holds the model's operating point at s and x to 1 mV of the search's.
+     - trim and mismatch benches; test of the operating-point check
+   * - 28
+     - The model first moved the gates by ddt() of the port voltages as well. Raised to powers in the devices, those terms stalled the trapezoidal rule at ss_cold, code 1, with "timestep too small".
+     - medium
+     - The gates follow the ports by real ratios. At 7.25 GHz their phase against the ports is under half a degree, and the network takes the rest, so the model stays exact at 7.25 GHz.
+     - trim bench at ss_cold; test that the network and the devices add up to the measured admittance

@@ -233,10 +233,10 @@ def crossing_section(name, corner, results, limits):
         if result.failed:
             notes.append(f"The {result.bench} bench failed: {result.error}")
         elif result.bench == "trim":
-            if "code" not in result.printed or "iip3_predicted_dbm" not in result.printed:
-                raise CrossingError(f"the trim bench printed no code or prediction at {name}")
-            notes.append(f"The trim search picked code {result.printed['code']:.0f}, where the composition "
-                         f"predicted {result.printed['iip3_predicted_dbm']:.2f} dBm.")
+            if "code" not in result.printed or "iip3_model_dbm" not in result.printed:
+                raise CrossingError(f"the trim bench printed no code or model IIP3 at {name}")
+            notes.append(f"The trim search picked code {result.printed['code']:.0f}, where the model "
+                         f"read {result.printed['iip3_model_dbm']:.2f} dBm.")
     return lines + [""] + [f"- {note}" for note in notes] + [""]
 
 

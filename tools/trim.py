@@ -339,6 +339,7 @@ def characterise(folder, header, netlist, note):
 class TwoTone:
     readings: dict   # code: iip3.Reading
     noise: dict      # code: input noise density at 7.25 GHz, V/sqrt(Hz), the mixer load's included
+    gain: dict       # code: gain at 7.25 GHz from the incident wave to out, dB
 
 
 def two_tone(folder, header, core, codes, reference=None, tolerance=None):
@@ -350,7 +351,7 @@ def two_tone(folder, header, core, codes, reference=None, tolerance=None):
     log = run_bench("trim_two_tone.sp", folder, "two_tone_setup.sp",
                     setup_text(header, core, TWO_TONE_OPTIONS, codes=codes), "two-tone done")
     printed = spice.values(log)
-    readings, noise = {}, {}
+    readings, noise, gain = {}, {}, {}
     for code in codes:
         if reference is not None:
             _, columns = read_columns(folder / f"check_{code}.txt")
@@ -364,9 +365,14 @@ def two_tone(folder, header, core, codes, reference=None, tolerance=None):
         if density is None or not math.isfinite(density) or density < 0:
             raise TrimError(f"{folder.name} printed no input noise for code {code}")
         noise[code] = density
+        transfer = printed.get(f"transfer_{code}")
+        if transfer is None or not transfer > 0:
+            raise TrimError(f"{folder.name} printed no gain for code {code}")
+        # The incident wave is half the source EMF
+        gain[code] = 20 * math.log10(2 * transfer)
         time_points, signal = iip3.read_wrdata(folder / f"tone_{code}.txt", "v(out)")
         readings[code] = iip3.iip3(time_points, signal, PIN_DBM)
-    return TwoTone(readings, noise)
+    return TwoTone(readings, noise, gain)
 
 
 def core_noise(transistors, model_alone):
@@ -398,13 +404,13 @@ def model_core(folder, code, values):
 
 def model_two_tones(folder, header, table, operating):
     """Model IIP3 and input noise of each code, one deck a code, since each code has its own parameters."""
-    readings, noise = {}, {}
+    readings, noise, gain = {}, {}, {}
     for code, values in table.items():
         place = folder / f"model_{code}"
         place.mkdir(parents=True, exist_ok=True)
         run = two_tone(place, header, model_core(place, code, values), [code], operating, MODEL_OFFSET)
-        readings[code], noise[code] = run.readings[code], run.noise[code]
-    return TwoTone(readings, noise)
+        readings[code], noise[code], gain[code] = run.readings[code], run.noise[code], run.gain[code]
+    return TwoTone(readings, noise, gain)
 
 
 # SEARCH
@@ -516,8 +522,10 @@ def main(argv=None):
         table[code]["noise_v"] = core_noise(transistors.noise[code], modelled.noise[code])
         card = folder / "model_picked.sp"
         card.write_text(model.model_card(f"noolin_{corner}", table[code]))
-        note(f"noise figure at 7.25 GHz, code {code}: {noise_figure_db(table[code]['noise_v']):.2f} dB for the core, "
-             f"{noise_figure_db(transistors.noise[code]):.2f} dB with the mixer load; model card in {card.name}")
+        note(f"at 7.25 GHz, code {code}: gain {transistors.gain[code]:.2f} dB on the transistors and "
+             f"{modelled.gain[code]:.2f} dB on the model; noise figure {noise_figure_db(transistors.noise[code]):.2f} dB "
+             f"with the mixer load, {noise_figure_db(table[code]['noise_v']):.2f} dB for the core alone, "
+             f"which the model card {card.name} carries")
         note(f"whole bench took {time.time() - started:.0f} s, ngspice CPU {cpu_seconds():.0f} s")
 
     transistor = readings[code].iip3_dbm
