@@ -161,3 +161,25 @@ def test_pick_loss_against_the_highest_two_tone(picked, loss):
 def test_pick_without_two_tone_fails():
     with pytest.raises(iip3_sweep.SweepError):
         iip3_sweep.pick_loss(iip3_sweep.Curve("tt", picked=5, two_tone={3: 10.0, 9: 13.0}))
+
+
+def test_saved_run_reads_its_log(tmp_path):
+    folder = tmp_path / "tt"
+    folder.with_suffix(".log").write_text("signoff sim tools/recorded_runs.toml curve --corner tt\ntrim tt: code=7\n")
+    run = iip3_sweep.saved_run(folder, "tt")
+    assert run.corner == "tt" and run.output == "trim tt: code=7\n"
+
+
+def test_saved_run_of_another_corner_or_missing_fails(tmp_path):
+    folder = tmp_path / "tt"
+    with pytest.raises(iip3_sweep.SweepError, match="was not written"):
+        iip3_sweep.saved_run(folder, "tt")
+    folder.with_suffix(".log").write_text("signoff sim tools/recorded_runs.toml curve --corner ss_hot\n")
+    with pytest.raises(iip3_sweep.SweepError, match="another bench or corner"):
+        iip3_sweep.saved_run(folder, "tt")
+
+
+def test_trim_log_table_ends_at_the_gain_and_noise_line():
+    text = trim_log().replace("whole bench took", "at 7.25 GHz, code 5: gain 17.7 dB\nwhole bench took")
+    curve = iip3_sweep.read_trim_log(text, "tt")
+    assert sorted(curve.two_tone) == list(range(16))

@@ -17,7 +17,8 @@ AGREEMENT_DB = 0.01
 PICKED = re.compile(r"^picked code (\d+), model (\S+) dBm")
 TABLE_HEADER = re.compile(r"^code\s+two-tone \(dBm\)\s+low\s+high\s+model \(dBm\)\s+low\s+high\s*$")
 TABLE_ROW = re.compile(rf"^\s*(\d+)((?:\s+(?:{crossings.NUMBER})){{6}})\s*$")
-TABLE_END = "whole bench took"
+# The table ends at the bench's closing lines
+TABLE_END = ("whole bench took", "at 7.25 GHz", "noise figure at 7.25 GHz")
 
 
 class SweepError(RuntimeError):
@@ -139,14 +140,16 @@ def table(curves):
     return lines
 
 
-def report(curves, command, commit, changed, started):
+def report(curves, command, commit, changed, started, read_only=False):
+    ran = (f"We read the runs that `make iip3-sweep` had left in build/sweep again with `{command}` on "
+           f"{crossings.tree_text(commit, changed)}, at {started}." if read_only else
+           f"We ran `{command}` on {crossings.tree_text(commit, changed)}, starting at {started}.")
     lines = [
         "# IIP3 against code at every signed-off corner",
         "",
         f"Written by tools/iip3_sweep.py (`{command}`). Do not edit by hand.",
         "",
-        f"We ran `{command}` on {crossings.tree_text(commit, changed)}, starting at {started}. "
-        "Every figure comes from the extracted layout of noolin_core, by the trim bench with a transistor "
+        f"{ran} Every figure comes from the extracted layout of noolin_core, by the trim bench with a transistor "
         f"two-tone at every code after its search (`signoff sim {crossings.CONFIG} {BENCH} --corner CORNER`, "
         "which runs `tools/trim.py --curve`).",
         "",
@@ -163,6 +166,17 @@ def report(curves, command, commit, changed, started):
     return "\n".join(lines) + "\n"
 
 
+def saved_run(folder, corner):
+    """A run from its saved output, whose first line is the command that made it."""
+    log = folder.with_suffix(".log")
+    if not log.is_file():
+        raise SweepError(f"{log} was not written")
+    command, _, output = log.read_text().partition("\n")
+    if BENCH not in command.split() or corner not in command.split():
+        raise SweepError(f"{log} holds a run of another bench or corner: {command}")
+    return crossings.Run(BENCH, corner, folder, 0, output)
+
+
 def signed_off_corners():
     return [corner["name"] for corner in crossings.load(crossings.LIMITS)["corner"]]
 
@@ -172,14 +186,20 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--report", default="doc/runs/iip3_sweep.md")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--read-only", action="store_true",
+                        help="read the runs already in --out instead of running them again")
     arguments = parser.parse_args(argv)
 
     corners = signed_off_corners()
     commit, changed, started = crossings.provenance()
     out = (ROOT / arguments.out).resolve()
-    runs = crossings.run_all([(BENCH, corner, out / corner) for corner in corners], arguments.workers)
+    if arguments.read_only:
+        runs = [saved_run(out / corner, corner) for corner in corners]
+    else:
+        runs = crossings.run_all([(BENCH, corner, out / corner) for corner in corners], arguments.workers)
     curves = [read_curve(run) for run in runs]
-    text = report(curves, "make iip3-sweep", commit, changed, started)
+    command = "python3 tools/iip3_sweep.py --read-only" if arguments.read_only else "make iip3-sweep"
+    text = report(curves, command, commit, changed, started, arguments.read_only)
     (ROOT / arguments.report).write_text(text)
     print(text)
     failed = [curve.corner for curve in curves if curve.error is not None]
