@@ -157,11 +157,22 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
     // NOISE, V/sqrt(Hz)
     parameter real noise_v = 0.0;
 
+    // FIT WINDOWS, half widths in volts
+    // Each polynomial holds over the swing that it was fitted on. Beyond it the controlling voltage
+    // stays at the window's edge, so that a DC search cannot settle on the polynomials' far roots.
+    parameter real window_u = 1.0e3;
+    parameter real window_w = 1.0e3;
+    parameter real window_v = 1.0e3;
+    parameter real window_p = 1.0e3;
+    parameter real window_q = 1.0e3;
+    parameter real window_o = 1.0e3;
+
     real dv_r, dv_s, dv_x, dv_y, dv_o;
     real dv_ga, dv_gb, dv_gm;
     real u, u2, u3, u4, u5, w, w2, w3, w4, w5;
     real v, v2, v3, v4;
     real p, p2, p3, q, q2, q3, q4, q5;
+    real o;
 
     analog begin
         // OPERATING POINT
@@ -196,8 +207,8 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
                      + c_oy * ddt(V(y, vss)) + c_oo * ddt(V(out, vss));
 
         // M1A
-        u = dv_s - dv_ga;
-        w = dv_x - dv_ga;
+        u = min(max(dv_s - dv_ga, -window_u), window_u);
+        w = min(max(dv_x - dv_ga, -window_w), window_w);
         u2 = u * u;
         u3 = u2 * u;
         u4 = u3 * u;
@@ -214,7 +225,7 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
                  + a_0_5 * w5;
 
         // M1B
-        v = dv_gb;
+        v = min(max(dv_gb, -window_v), window_v);
         v2 = v * v;
         v3 = v2 * v;
         v4 = v3 * v;
@@ -222,8 +233,8 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
                    + b_5 * v4 * v + b_6 * v3 * v3 + b_7 * v4 * v3;
 
         // M2
-        p = dv_y - dv_gm;
-        q = dv_o - dv_gm;
+        p = min(max(dv_y - dv_gm, -window_p), window_p);
+        q = min(max(dv_o - dv_gm, -window_q), window_q);
         p2 = p * p;
         p3 = p2 * p;
         q2 = q * q;
@@ -237,7 +248,8 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
                    + m_3_2 * p3 * q2 + m_2_3 * p2 * q3 + m_1_4 * p * q4 + m_0_5 * q5;
 
         // CHARGE AT OUT
-        I(out, vss) <+ ddt(q_2 * dv_o * dv_o + q_3 * dv_o * dv_o * dv_o + q_4 * dv_o * dv_o * dv_o * dv_o);
+        o = min(max(dv_o, -window_o), window_o);
+        I(out, vss) <+ ddt(q_2 * o * o + q_3 * o * o * o + q_4 * o * o * o * o);
 
         // SUPPLY
         I(vdd, vss) <+ idd;

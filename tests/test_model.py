@@ -53,7 +53,7 @@ def simulate(folder, osdi, card, circuit, control):
 
 
 def card_of(values):
-    return model.model_card("core", values, defaults_zero=True)
+    return model.model_card("core", values, defaults=True)
 
 
 INSTANCE = "Nmodel rfin s x y out vdd 0 core\nVdd vdd 0 1.2\n"
@@ -62,7 +62,7 @@ INSTANCE = "Nmodel rfin s x y out vdd 0 core\nVdd vdd 0 1.2\n"
 # PARAMETER LIST
 def test_parameters_equal_the_declarations():
     model.check_declarations()
-    assert len(model.PARAMETERS) == 124
+    assert len(model.PARAMETERS) == 130
     assert list(model.PARAMETERS) == model.declared()
 
 
@@ -124,9 +124,9 @@ def test_card_round_trips():
 
 
 def test_card_keeps_twelve_digits():
-    text = model.model_card("core6", {"b_3": 1.23456789012345}, defaults_zero=True)
+    text = model.model_card("core6", {"b_3": 1.23456789012345}, defaults=True)
     assert read_card(text)["b_3"] == 1.23456789012
-    assert read_card(text)["b_1"] == 0.0
+    assert "b_1" not in read_card(text)
 
 
 @pytest.mark.parametrize("values", [
@@ -140,7 +140,7 @@ def test_card_keeps_twelve_digits():
 ])
 def test_card_refuses_bad_values(values):
     with pytest.raises(model.ModelError):
-        model.model_card("core6", values, defaults_zero=True)
+        model.model_card("core6", values, defaults=True)
 
 
 def test_card_refuses_missing_parameters():
@@ -148,13 +148,13 @@ def test_card_refuses_missing_parameters():
     del values["noise_v"]
     with pytest.raises(model.ModelError):
         model.model_card("core6", values)
-    assert "noise_v=0" in model.model_card("core6", values, defaults_zero=True)
+    assert "noise_v" not in model.model_card("core6", values, defaults=True)
 
 
 @pytest.mark.parametrize("name", ["", "6core", "core 6", None])
 def test_card_refuses_bad_names(name):
     with pytest.raises(model.ModelError):
-        model.model_card(name, {}, defaults_zero=True)
+        model.model_card(name, {}, defaults=True)
 
 
 def test_wrapper_text():

@@ -242,11 +242,11 @@ def test_slope_against_its_sign_fails(tmp_path):
     levels = np.column_stack([np.linspace(-0.8, 0.8, 17), np.full(17, 70e-15)])
     sweeps = {"m1a": m1a, "m2": m2, "m1b": m1b, "out": levels}
     op = operating((0.0, 0.003, 1.19, 1.194, 0.03))
-    found = trim.fit_devices(tmp_path, op, network, trim.source_amplitude(), sweeps)
+    found = trim.fit_devices(op, network, trim.source_amplitude(), sweeps)
     assert found.m1a.term(1, 0) == pytest.approx(-0.04, rel=1e-6)
     sweeps["m1a"] = m1a * np.array([1, 1, 1, -1])
     with pytest.raises(trim.TrimError, match="M1a"):
-        trim.fit_devices(tmp_path, op, network, trim.source_amplitude(), sweeps)
+        trim.fit_devices(op, network, trim.source_amplitude(), sweeps)
 
 
 # DECKS

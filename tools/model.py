@@ -41,6 +41,7 @@ def parameter_names():
     names += terms("m", 5, highest_first=3)
     names += [f"q_{power}" for power in range(2, 5)]
     names += ["idd", "noise_v"]
+    names += [f"window_{voltage}" for voltage in ("u", "w", "v", "p", "q", "o")]
     return tuple(names)
 
 
@@ -70,20 +71,22 @@ def check_declarations(path=SOURCE):
 
 
 # DECK TEXT
-def model_card(name, values, defaults_zero=False):
-    """A .model card with every parameter in the module's order."""
+def model_card(name, values, defaults=False):
+    """A .model card in the module's order; with defaults, absent parameters keep the module's own."""
     if not isinstance(name, str) or not NAME.fullmatch(name):
         raise ModelError(f"{name!r} is not a model name")
     unknown = sorted(set(values) - set(PARAMETERS))
     if unknown:
         raise ModelError(f"unknown parameters {unknown}")
     missing = [parameter for parameter in PARAMETERS if parameter not in values]
-    if missing and not defaults_zero:
+    if missing and not defaults:
         raise ModelError(f"{len(missing)} parameters missing, the first {missing[:5]}")
 
     fields = []
     for parameter in PARAMETERS:
-        value = values.get(parameter, 0.0)
+        if parameter not in values:
+            continue
+        value = values[parameter]
         if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
             raise ModelError(f"{parameter} = {value!r} is not a finite number")
         fields.append(f"{parameter}={float(value):.{SIGNIFICANT}g}")

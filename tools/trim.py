@@ -223,7 +223,7 @@ def out_capacitance(folder):
     return np.array(sorted(rows))
 
 
-def fit_devices(folder, op, network, amplitude, sweeps):
+def fit_devices(op, network, amplitude, sweeps):
     swing = swings(network, amplitude)
     grid = sweeps["m1a"]
     m1a = fit.fit2(grid[:, 0] - grid[:, 2], grid[:, 1] - grid[:, 2], -grid[:, 3],
@@ -292,6 +292,8 @@ def parameters(op, network, devices, noise_v=0.0):
                 values[f"m_{a}_{b}"] = devices.m2.term(a, b)
     for n in range(2, CAPACITANCE_ORDER + 2):
         values[f"q_{n}"] = devices.charge.coefficients[n]
+    windows = (*devices.m1a.swings, devices.m1b.swing, *devices.m2.swings, devices.charge.swing)
+    values.update({f"window_{voltage}": width for voltage, width in zip(("u", "w", "v", "p", "q", "o"), windows)})
     return values
 
 
@@ -441,7 +443,7 @@ def model_parameters(folder, note):
         op = operating_point(folder / f"op_{code}.txt")
         network = network_at(folder, code)
         sweeps["m1b"] = sweep(folder / f"m1b_{code}.txt", [GATES["b"], "v(x)", "i(vsense_x)", "i(vsense_s)"])
-        devices = fit_devices(folder, op, network, amplitude, sweeps)
+        devices = fit_devices(op, network, amplitude, sweeps)
         table[code] = parameters(op, network, devices)
         operating[code] = op
         c1 = network.source[2] / network.source[1]
