@@ -177,7 +177,7 @@ The first cut met every row on the schematic. Its review worked seven cases thro
    * - 27
      - The model's polynomials hold only over the swing that they were fitted on. At code 1 at tt its operating point settled with s at -0.75 V, and the two-tone then stopped.
      - medium
-     - Each model card sets .nodeset at the characterised operating point, and the two-tone holds the model's operating point at s and x to 1 mV of the search's.
+     - Each model card sets .nodeset at the characterised operating point, each polynomial's controlling voltages stay inside their fit window, and the two-tone holds the model's operating point at s and x to 1 mV of the search's.
      - trim and mismatch benches; test of the operating-point check
    * - 28
      - The model first moved the gates by ddt() of the port voltages as well. Raised to powers in the devices, those terms stalled the trapezoidal rule at ss_cold, code 1, with "timestep too small".
