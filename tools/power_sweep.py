@@ -1,0 +1,366 @@
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import iip3  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "tools/recorded_runs.toml"
+BENCH = "power_sweep"
+CORNER = "tt"
+EXTRACTED = "extracted by Magic"
+DONE = "power sweep done"
+LOAD_OHMS = 50.0
+COMPRESSION_DB = 1.0
+
+ONE_TONE = 7.25e9
+ONE_TONE_WINDOW = 8e-9
+ONE_TONE_POINTS = 4000
+WAVEFORM = re.compile(r"^(one_tone|two_tone)_([-+]?\d+)\.txt$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# LEVELS
+def dbm(amplitude, load=LOAD_OHMS):
+    """Power that a sine of this peak amplitude would deliver into the load, in dBm."""
+    amplitude = abs(amplitude)
+    if not math.isfinite(amplitude) or amplitude <= 0:
+        raise SweepError(f"no level for an amplitude of {amplitude}")
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def volts_db_to_dbm(level_db, load=LOAD_OHMS):
+    """dB of a peak amplitude in volts to the dBm that it would deliver into the load."""
+    return level_db + 10 * math.log10(1 / (2 * load) / 1e-3)
+
+
+@dataclass
+class TwoTone:
+    pin_dbm: float
+    tones_dbm: tuple
+    products_dbm: tuple
+    iip3_dbm: float
+
+    @property
+    def fundamental_dbm(self):
+        """The weaker of the two tones."""
+        return min(self.tones_dbm)
+
+    @property
+    def third_dbm(self):
+        """The stronger of the two third-order products."""
+        return max(self.products_dbm)
+
+
+@dataclass
+class OneTone:
+    pin_dbm: float
+    output_dbm: float
+
+    @property
+    def gain_db(self):
+        return self.output_dbm - self.pin_dbm
+
+
+@dataclass
+class Compression:
+    input_dbm: float
+    output_dbm: float
+    small_signal_gain_db: float
+
+
+def two_tone_levels(time, signal, pin_dbm):
+    reading = iip3.iip3(time, signal, pin_dbm)
+    return TwoTone(pin_dbm, tuple(volts_db_to_dbm(level) for level in reading.tone_db),
+                   tuple(volts_db_to_dbm(level) for level in reading.product_db), reading.iip3_dbm)
+
+
+def one_tone_level(time, signal, pin_dbm):
+    samples = iip3.uniform(time, signal, iip3.SETTLE, ONE_TONE_WINDOW, ONE_TONE_POINTS)
+    amplitude = iip3.lines(samples, [ONE_TONE], ONE_TONE_WINDOW)[0]
+    return OneTone(pin_dbm, dbm(amplitude))
+
+
+# COMPRESSION
+def compression_point(points, drop_db=COMPRESSION_DB):
+    """Input power at which the gain first falls drop_db below its value at the lowest input.
+
+    The point is interpolated linearly in input power between the two readings around it.
+    None means that the gain never fell so far within the sweep.
+    """
+    points = sorted(points, key=lambda point: point.pin_dbm)
+    if len(points) < 3:
+        raise SweepError(f"{len(points)} single-tone readings, at least 3 are needed")
+    powers = [point.pin_dbm for point in points]
+    if len(set(powers)) != len(powers):
+        raise SweepError("two single-tone readings at the same input power")
+    if not all(math.isfinite(point.pin_dbm) and math.isfinite(point.output_dbm) for point in points):
+        raise SweepError("a single-tone reading is not finite")
+
+    reference = points[0].gain_db
+    target = reference - drop_db
+    for before, after in zip(points, points[1:]):
+        if after.gain_db <= target:
+            share = (before.gain_db - target) / (before.gain_db - after.gain_db)
+            input_dbm = before.pin_dbm + share * (after.pin_dbm - before.pin_dbm)
+            return Compression(input_dbm, input_dbm + target, reference)
+    return None
+
+
+# RUN FOLDERS
+def run_folder(out):
+    """The one folder of the bench's run under a signoff --out folder."""
+    found = sorted((Path(out) / "spec" / BENCH).glob(f"{CORNER}*"))
+    if len(found) != 1:
+        raise SweepError(f"{out} holds {len(found)} runs of {BENCH} at {CORNER}, expected one")
+    return found[0]
+
+
+def printed_values(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def waveforms(folder, kind):
+    """Input power and path of every waveform of one kind, lowest power first."""
+    found = []
+    for path in Path(folder).iterdir():
+        match = WAVEFORM.match(path.name)
+        if match and match.group(1) == kind:
+            found.append((float(match.group(2)), path))
+    return sorted(found)
+
+
+def read_run(folder, code, tones):
+    """Readings of one run, checked to be of the extracted core at the code and tone count asked for."""
+    folder = Path(folder)
+    netlist = folder / "cells.spice"
+    if not netlist.is_file() or EXTRACTED not in netlist.read_text()[:400]:
+        raise SweepError(f"{netlist} is not the extracted core")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SweepError(f"{log} was not written")
+    text = log.read_text()
+    if DONE not in text:
+        raise SweepError(f"{log} stops before the end of the sweep")
+    values = printed_values(text)
+    for name, wanted in (("code_applied", code), ("tones_applied", tones)):
+        if name not in values:
+            raise SweepError(f"{log} holds no {name}")
+        if abs(values[name] - wanted) > 1e-3:
+            raise SweepError(f"{log} reads {name} {values[name]:g}, expected {wanted}")
+
+    kind = "two_tone" if tones == 2 else "one_tone"
+    found = waveforms(folder, kind)
+    if not found:
+        raise SweepError(f"{folder} holds no {kind} waveform")
+    readings = []
+    for pin_dbm, path in found:
+        time, signal = iip3.read_wrdata(path, "v(out)")
+        readings.append(two_tone_levels(time, signal, pin_dbm) if tones == 2 else one_tone_level(time, signal, pin_dbm))
+    return readings
+
+
+# POST-PROCESSING OF ONE RUN
+def post(folder):
+    """Levels of one run as name = value lines, for signoff to print."""
+    two = waveforms(folder, "two_tone")
+    one = waveforms(folder, "one_tone")
+    if bool(two) == bool(one):
+        raise SweepError(f"{folder} holds {len(two)} two-tone and {len(one)} single-tone waveforms, expected one kind")
+    lines = []
+    for pin_dbm, path in two + one:
+        time, signal = iip3.read_wrdata(path, "v(out)")
+        label = f"m{-pin_dbm:.0f}" if pin_dbm < 0 else f"p{pin_dbm:.0f}"
+        if two:
+            reading = two_tone_levels(time, signal, pin_dbm)
+            lines += [f"fundamental_dbm_{label} = {reading.fundamental_dbm:.3f}",
+                      f"third_dbm_{label} = {reading.third_dbm:.3f}",
+                      f"iip3_dbm_{label} = {reading.iip3_dbm:.3f}"]
+        else:
+            lines.append(f"output_dbm_{label} = {one_tone_level(time, signal, pin_dbm).output_dbm:.3f}")
+    if one:
+        readings = [one_tone_level(*iip3.read_wrdata(path, "v(out)"), pin_dbm) for pin_dbm, path in one]
+        point = compression_point(readings)
+        if point is not None:
+            lines.append(f"p1db_input_dbm = {point.input_dbm:.3f}")
+    return lines
+
+
+# RUNNING
+@dataclass
+class Job:
+    code: int
+    tones: int
+    out: Path
+
+
+def simulate(job):
+    job.out.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"code={job.code}",
+               "--at", f"tones={job.tones}", "-j", "1", "--out", str(job.out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    job.out.with_suffix(".log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    return result.returncode
+
+
+def default_code():
+    match = re.search(r"^\.param\s+code\s*=\s*(\d+)", (ROOT / "benches" / "code.sp").read_text(), re.M)
+    if not match:
+        raise SweepError("benches/code.sp sets no default code")
+    return int(match.group(1))
+
+
+def provenance():
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SweepError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("diff", "--name-only", "HEAD").split()
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    tree = f"commit {commit}" if not changed else \
+        f"the working tree of commit {commit}, which differed from it in {', '.join(changed)}"
+    return tree, started
+
+
+# DOCUMENT
+def level(value):
+    return f"{value:.2f}"
+
+
+def report(two_tone, one_tone, compression, codes, command, tree, started):
+    default, off = codes
+    lines = [
+        "# Output levels against input power at tt",
+        "",
+        f"Written by tools/power_sweep.py (`{command}`). Do not edit by hand.",
+        "",
+        f"We ran `{command}` on {tree}, starting at {started}. Every figure comes from the extracted "
+        f"layout of noolin_core at tt, by `signoff sim {CONFIG} {BENCH} --corner tt --at code=N --at tones=T`.",
+        "",
+        "Each input power is the available power of one tone from a 50-ohm source. Each output level is the "
+        "power that the line in v(out) would deliver into 50 ohm, with the mixer load in place, so output "
+        "level less input power is the gain of the small-signal benches. The two tones lie at 7.2 and 7.3 GHz "
+        "and are read over exactly 10 ns after 2 ns of settling. The fundamental is the weaker tone and the "
+        "third-order product the stronger of the products at 7.1 and 7.4 GHz. IIP3 is the lower of the two "
+        "sides' figures, as in the trim bench. The single tone lies at 7.25 GHz and is read over 8 ns after "
+        f"2 ns. The default code is {default}, and code {off} turns M1b off.",
+        "",
+        "## Two tones",
+        "",
+        f"| input (dBm) | code {default} fundamental (dBm) | code {default} third-order (dBm) | code {default} IIP3 (dBm) "
+        f"| code {off} fundamental (dBm) | code {off} third-order (dBm) | code {off} IIP3 (dBm) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    by_power = [{reading.pin_dbm: reading for reading in two_tone[code]} for code in codes]
+    for pin_dbm in sorted(set(by_power[0]) | set(by_power[1])):
+        cells = [f"{pin_dbm:g}"]
+        for readings in by_power:
+            reading = readings.get(pin_dbm)
+            cells += ["none"] * 3 if reading is None else \
+                [level(reading.fundamental_dbm), level(reading.third_dbm), level(reading.iip3_dbm)]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    lines += ["", f"## Code {default} against code {off}", "",
+              f"| input (dBm) | IIP3 of code {default} less that of code {off} (dB) |", "|---|---|"]
+    for pin_dbm in sorted(set(by_power[0]) & set(by_power[1])):
+        lines.append(f"| {pin_dbm:g} | {by_power[0][pin_dbm].iip3_dbm - by_power[1][pin_dbm].iip3_dbm:.2f} |")
+
+    lines += ["", f"## One tone at code {default}", "",
+              "| input (dBm) | output (dBm) | gain (dB) |", "|---|---|---|"]
+    for reading in one_tone:
+        lines.append(f"| {reading.pin_dbm:g} | {level(reading.output_dbm)} | {level(reading.gain_db)} |")
+    lines.append("")
+    highest = max(reading.pin_dbm for reading in one_tone)
+    if compression is None:
+        lines.append(f"The gain stays within {COMPRESSION_DB:g} dB of its value at the lowest input up to "
+                     f"{highest:g} dBm, so the input-referred 1-dB compression point lies above {highest:g} dBm "
+                     "and is not measured.")
+    else:
+        lines += [
+            "| figure | value |", "|---|---|",
+            f"| small-signal gain, at the lowest input | {compression.small_signal_gain_db:.2f} dB |",
+            f"| input-referred 1-dB compression point | {compression.input_dbm:.2f} dBm |",
+            f"| output level there | {compression.output_dbm:.2f} dBm |",
+            "",
+            "The compression point is interpolated linearly in input power between the two readings around it.",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="output levels against input power at tt, extracted")
+    parser.add_argument("--post", action="store_true", help="read one run in $SIGNOFF_DIR and print its levels")
+    parser.add_argument("--out", default="build/power_sweep")
+    parser.add_argument("--report", default="doc/runs/power_sweep.md")
+    parser.add_argument("--code", type=int, default=None, help="trimmed code, the default code by default")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--read-only", action="store_true", help="read the runs already in --out")
+    arguments = parser.parse_args(argv)
+
+    if arguments.post:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder or not Path(folder).is_dir():
+            raise SweepError("SIGNOFF_DIR names no folder")
+        print("\n".join(post(Path(folder))))
+        return 0
+
+    out = (ROOT / arguments.out).resolve()
+    stamp = out / "provenance.json"
+    if arguments.read_only:
+        if not stamp.is_file():
+            raise SweepError(f"{stamp} was not written, so the runs in {out} are not of this command")
+        tree, started, default = json.loads(stamp.read_text())
+    else:
+        default = default_code() if arguments.code is None else arguments.code
+        tree, started = provenance()
+        out.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(json.dumps([tree, started, default]))
+    codes = (default, 0)
+    # The longest run goes first, so that two workers finish together.
+    jobs = [Job(default, 1, out / f"code_{default}_one_tone")] + [Job(code, 2, out / f"code_{code}_two_tone") for code in codes]
+    if not arguments.read_only:
+        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+            returns = list(pool.map(simulate, jobs))
+        for job, returned in zip(jobs, returns):
+            if returned not in (0, 1):
+                raise SweepError(f"signoff sim exited with {returned} for code {job.code}, {job.tones} tones; "
+                                 f"see {job.out.with_suffix('.log')}")
+
+    two_tone = {job.code: read_run(run_folder(job.out), job.code, 2) for job in jobs if job.tones == 2}
+    one_tone = read_run(run_folder(jobs[0].out), default, 1)
+    compression = compression_point(one_tone)
+    command = "make power-sweep" if os.environ.get("MAKELEVEL") else \
+        " ".join(["python3", "tools/power_sweep.py", *(sys.argv[1:] if argv is None else argv)])
+    text = report(two_tone, one_tone, compression, codes, command, tree, started)
+    (ROOT / arguments.report).write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SweepError, iip3.WaveformError, OSError) as error:
+        print(f"power_sweep: {error}", file=sys.stderr)
+        sys.exit(1)
