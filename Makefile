@@ -74,4 +74,4 @@ power-sweep: gds
 	$(PYTHON) tools/power_sweep.py --out build/power_sweep --report doc/runs/power_sweep.md --workers 2
 
 plots:
-	$(PYTHON) tools/datasheet_plots.py plots --signoff $(SIGNOFF_RUN) --out doc/plots
+	$(PYTHON) tools/datasheet_plots.py plots --signoff $(SIGNOFF_RUN) $(if $(COMMIT),--commit $(COMMIT)) --out doc/plots

@@ -23,7 +23,7 @@ Severity is high where the failing case breaks a binding row outright, and mediu
      - The noise budget left out the output node and took M1b's channel noise at a quarter. With gm1b of 5 mS, NF reads about 6 dB at tt and 5.3 dB at ss_hot even with M1b off.
      - high
      - gm1a Rs = 1.5, M1b near 1 mS, an itemised F budget, and an output stage change if gain and NF don't close together.
-     - noise bench, worst over all codes, at every corner; noise contributions by device in the datasheet
+     - noise bench, worst over all codes, at every corner; noise contributions by device in the notes "M2's noise and the pi-network" and "Noise of M1b at the IIP3 peak"
    * - 3
      - DC sweeps of the whole LNA could not reach M1b's gate, which sits behind Cc and its own feed, nor move M1a along its RF path, where v(X) is 2 to 3 times v(s). The fitted g1 and g3 were off by 20 to 30%.
      - high

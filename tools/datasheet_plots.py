@@ -1,6 +1,5 @@
 import argparse
 import csv
-import datetime
 import io
 import math
 import os
@@ -11,6 +10,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/recorded_runs.toml"
@@ -163,17 +165,11 @@ def read_frequency_run(out, corner, code):
 
 
 def provenance():
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise DatasheetError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("diff", "--name-only", "HEAD").split()
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    tree = f"commit {commit}" if not changed else \
-        f"the working tree of commit {commit}, which differed from it in {', '.join(changed)}"
-    return tree, started
+    try:
+        commit, changed, started = crossings.provenance()
+    except crossings.CrossingError as error:
+        raise DatasheetError(str(error)) from None
+    return crossings.tree_text(commit, changed), started
 
 
 def frequency_report(curves, command, tree, started, code_source):
@@ -498,7 +494,10 @@ def read_mismatch(path):
     return [after[s] for s in samples], [before[s] for s in samples]
 
 
-def signoff_run_name(folder):
+def signoff_run_name(folder, commit=None):
+    """Name of the sign-off run; the folder keeps no commit, so the caller names it where HEAD has moved on."""
+    if commit:
+        return f"sign-off run of commit {commit}"
     result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
         return f"sign-off run in {folder}"
@@ -630,7 +629,8 @@ def run_plots(arguments):
                               out / f"{figure}_frequency.png") for figure in FIGURES]
     written.append(iip3_plot(plt, codes, limit_of(limits, "iip3"), code_run, out / "iip3_code.png"))
     written.append(power_plot(plt, sweep, sweep_run, out / "power_sweep.png"))
-    written.append(mismatch_plot(plt, after, before, limit_of(limits, "iip3_mismatch"), signoff_run_name(signoff),
+    written.append(mismatch_plot(plt, after, before, limit_of(limits, "iip3_mismatch"),
+                                 signoff_run_name(signoff, arguments.commit),
                                  arguments.mismatch_source, out / "mismatch_iip3.png"))
     for path in written:
         print(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: {path.stat().st_size} bytes")
@@ -653,6 +653,7 @@ def main(argv=None):
     plots.add_argument("--iip3", default="doc/runs/iip3_sweep.md")
     plots.add_argument("--power", default="doc/runs/power_sweep.md")
     plots.add_argument("--out", default="doc/plots")
+    plots.add_argument("--commit", default=None, help="commit of the sign-off run, where HEAD has moved on since")
     plots.add_argument("--mismatch-source", choices=sorted(MISMATCH_SOURCES), default="model",
                        help="what the sign-off run's mismatch bench simulated")
     arguments = parser.parse_args(argv)

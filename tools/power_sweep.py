@@ -1,5 +1,4 @@
 import argparse
-import datetime
 import json
 import math
 import os
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
 import iip3  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,17 +230,11 @@ def default_code():
 
 
 def provenance():
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise SweepError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("diff", "--name-only", "HEAD").split()
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    tree = f"commit {commit}" if not changed else \
-        f"the working tree of commit {commit}, which differed from it in {', '.join(changed)}"
-    return tree, started
+    try:
+        commit, changed, started = crossings.provenance()
+    except crossings.CrossingError as error:
+        raise SweepError(str(error)) from None
+    return crossings.tree_text(commit, changed), started
 
 
 # DOCUMENT

@@ -280,16 +280,12 @@ def parameters(op, network, devices, noise_v=0.0):
     for label, transfer in gates.items():
         for j, column in enumerate(PORTS):
             values[f"k{label}_{column}"] = transfer[j]
-    for a in range(M1A_ORDER + 1):
-        for b in range(M1A_ORDER + 1 - a):
-            if a + b:
-                values[f"a_{a}_{b}"] = devices.m1a.term(a, b)
+    for polynomial, names in ((devices.m1a, model.terms("a", M1A_ORDER)),
+                              (devices.m2, model.terms("m", M2_ORDER, M2_SOURCE_ORDER))):
+        for name in names:
+            values[name] = polynomial.term(*(int(power) for power in name.split("_")[1:]))
     for n in range(1, M1B_ORDER + 1):
         values[f"b_{n}"] = devices.m1b.coefficients[n]
-    for a in range(M2_SOURCE_ORDER + 1):
-        for b in range(M2_ORDER + 1 - a):
-            if a + b:
-                values[f"m_{a}_{b}"] = devices.m2.term(a, b)
     for n in range(2, CAPACITANCE_ORDER + 2):
         values[f"q_{n}"] = devices.charge.coefficients[n]
     windows = (*devices.m1a.swings, devices.m1b.swing, *devices.m2.swings, devices.charge.swing)

@@ -21,54 +21,69 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-All figures come from the sign-off runs of commits c836345 and 81f45c7 by `.ci/run` on clean clones, which read the same figures, on the extracted core (Magic's extraction of build/gds/noolin_core.gds, 369 MOS fingers, 25 resistors and capacitors of the kit, and 719 wiring capacitors). The schematic column is `signoff sim --schematic` of the same benches on the same circuits, with every RF device described finger by finger and no wiring. Where a row holds at every corner, the worst corner is given.
+The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit f6340ef on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. Where a row holds at every corner, the worst corner is given.
 
-| row | limit | extracted | where | schematic |
+| row | limit | figure | where | source |
 |---|---|---|---|---|
-| gain, 6.0 to 8.5 GHz, every code | 12 dB or more | 15.8 dB (16.2 dB at tt) | ff_cold | 15.3 dB |
-| S11, 6.0 to 8.5 GHz, every code | -7 dB or less | -8.1 dB (-9.1 dB at tt) | ff_cold | -8.6 dB |
-| Rollett k, 0.5 to 20 GHz | above 1 | 14.9 (16.6 at tt) | ff_cold | 32.0 |
-| abs(Delta), 0.5 to 20 GHz | below 1 | 0.69 (0.68 at tt) | ss_cold | 0.69 |
-| NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.84 dB (4.19 dB at tt) | ss_hot | 5.27 dB |
-| IIP3 after trim, transistor two-tone | -4 dBm or more | 9.4 dBm (14.7 dBm at tt) | ss_cold | |
-| improvement over code 0 | 5 dB or more | 6.8 dB (code 0 reads 7.9 dBm) | tt | |
-| trim code picked | | 6 at tt, 10 at ss_hot, 12 at ss_cold, 5 at ff_cold | | |
-| IIP3 after trim over 30 mismatch samples, search composition | -6 dBm or more | 13.8 dBm lowest (codes 4 to 8) | tt | |
-| the same at the default code 6, before trim | printed | 13.8 dBm lowest | tt | |
-| supply power, default code | 13 mW or less | 10.3 mW | tt | |
-| tone gain after a cold start | 12 dB or more | 17.1 dB (17.5 dB at tt) | ff_cold | |
-| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.1 dB (17.5 dB at tt) | ff_cold | |
-| supply current 10 us after the ramp | 1 mA or more | 5.1 mA (8.6 mA at tt) | ss_cold | |
-| settling after the ramp | 10 us or less | 0.20 us (0.10 us at tt) | ss_cold | |
-| model agreement | 1.5 dB or less | not measured, model not built | | |
+| gain, 6.0 to 8.5 GHz, every code | 12 dB or more | 15.99 dB (16.38 dB at tt) | ff_cold | extracted |
+| S11, 6.0 to 8.5 GHz, every code | -7 dB or less | -8.13 dB (-9.08 dB at tt) | ff_cold | extracted |
+| Rollett k, 0.5 to 20 GHz | above 1 | 14.5 (16.2 at tt) | ff_cold | extracted |
+| abs(Delta), 0.5 to 20 GHz | below 1 | 0.689 (0.676 at tt) | ss_cold | extracted |
+| NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.89 dB (4.14 dB at tt) | ss_hot | extracted |
+| IIP3 after trim, transistor two-tone | -4 dBm or more | 9.64 dBm (14.85 dBm at tt) | ss_cold | extracted |
+| improvement over code 0 | 5 dB or more | 4.63 dB, open (code 0 reads 10.22 dBm) | tt | extracted |
+| model agreement at the picked code | 1.5 dB or less | 1.26 dB (0.56 dB at tt) | ss_cold | model against extracted |
+| trim code picked | | 7 at tt, 10 at ss_hot, 14 at ss_cold, 7 at ff_cold | | model |
+| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 14.43 dBm lowest (sample 8) | tt | model |
+| the same at the default code 7, before trim | printed | 13.52 dBm lowest (sample 21) | tt | model |
+| supply power, default code | 13 mW or less | 10.29 mW | tt | extracted |
+| tone gain after a cold start | 12 dB or more | 17.33 dB (17.65 dB at tt) | ff_cold | extracted |
+| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.33 dB | ff_cold | extracted |
+| supply current 10 us after the ramp | 1 mA or more | 5.09 mA (8.57 mA at tt) | ss_cold | extracted |
+| settling after the ramp | 10 us or less | 0.20 us (0.11 us at tt) | ss_cold | extracted |
 
-The stretch rows read NF of 4.84 dB against 4.0 dB (missed) and IIP3 of 9.4 dBm against 2 dBm (met). The schematic without wiring reads a higher NF at ss_hot than the extraction, because the input and pi-network are now tuned to the drawn capacitances (87 fF at s and 55 fF at x). The mismatch rows come from the trim search's Python composition, which the Verilog-A model will replace. The sign-off ends in SIGNOFF OPEN. Every item that it does not pass, and every part of the specification not built yet, stands in signoff/pending with its reason.
+The stretch rows read NF of 4.89 dB against 4.0 dB (missed) and IIP3 of 9.64 dBm against 2 dBm (met). The project's own row on the model's improvement over code 0 reads 5.10 dB at tt against its 2 dB. The sign-off of noolin ends in SIGNOFF OPEN, and that of noolin_core in SIGNOFF PASS. Every item that does not pass, and every case of the recorded runs that misses a row, stands in signoff/pending with its reason.
 
-Recorded runs outside CI are in doc/runs: IIP3 against code at every corner (the transistors' best code is 6 at tt, 10 at ss_hot, 11 at ss_cold and 6 at ff_cold) and the crossings of the specification's ranges.
+The improvement over code 0 printed 6.8 dB until the two-tone left the corner's gear integration, which read code 0 4.4 dB low on the extraction (note on the integration method of the two-tone). With the trapezoidal rule and L2 retuned to 1.1 nH it reads 4.63 dB, after three recorded attempts (note on the post-distortion improvement after the integration fix).
+
+Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; gain, S11 and NF against frequency; and the output levels against input power.
+
+## Planted faults
+
+| fault | what it plants | caught by |
+|---|---|---|
+| tests/faults/cc_to_vdd.patch | Cc's top plate on VDD instead of x, so M1b's gate no longer follows x | model_pd_improvement, the model's improvement over code 0 (about 0 dB against 2 dB) |
+| tests/faults/m2_decap_to_y.patch | M2's gate decoupling returned to y | gain |
+| tests/faults/startup_gate.patch | the start-up device's gate on its own source | not caught: the beta multiplier starts by itself, listed in signoff/pending |
+| tests/faults/m1a_ties.patch | M1a's substrate ties and M2's ring dropped from the drawing | layout/rules.py (LU.b), the layout fault of noolin_core |
 
 ## Building and checking
 
 | command | what it does |
 |---|---|
-| `make` | builds everything from source: the gm/ID tables in build/gmid and the drawn core in build/gds |
+| `make` | builds everything from source: the gm/ID tables in build/gmid, the drawn core in build/gds and the Verilog-A model in build/model |
 | `make check` | runs the tests (pytest), the project's rule check on the drawn core (layout/rules.py) and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=noise CORNER=ss_hot` | one bench at one corner while designing |
 | `make review-runs` | the runs behind the second review's cases, written to doc/runs |
-| `make iip3-sweep` | transistor two-tone at every code and corner, written to doc/runs/iip3_sweep.md |
+| `make iip3-sweep` | transistor and model two-tone at every code and corner, written to doc/runs/iip3_sweep.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/runs/crossings.md |
+| `make frequency` | gain, S11 and NF against frequency at every corner's picked code, written to doc/runs/frequency.md |
+| `make power-sweep` | two-tone and single-tone output levels against input power at tt, written to doc/runs/power_sweep.md |
+| `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of CI took 22 minutes of wall time on 8 cores for the run of 81f45c7.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The sign-off run of commit f6340ef took 15 minutes of wall time on 8 cores for noolin and 5.5 minutes for noolin_core.
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, OpenVAF for the model, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits | one block a file: cg_stage, pd_aux, folded_cascode, bias_gen, trim_dac, the core, the macro and the inductor model |
-| benches | plain ngspice decks for signoff, the mixer load and the code pins |
+| benches | plain ngspice decks for signoff, the trim search's characterisation and two-tone, the recorded runs, the mixer load and the code pins |
 | layout | the core's drawing (gdstk with the kit's PCells), its PNG and the project's rule check |
-| tools | gm/ID tables, the trim search with its IIP3 measurement and fits, the mismatch bench, the recorded runs |
+| model | the Verilog-A model of the core (noolin.va) |
+| tools | gm/ID tables, the trim search with its IIP3 measurement, fits and model parameters, the mismatch bench, the recorded runs and the datasheet's plots |
 | tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the two configurations (noolin, kind models, and noolin_core, kind analog), the copies of the locked limits and the pending list |
-| doc | the design review, design notes and recorded runs |
+| doc | the datasheet and its plots, the model's description, the design review, design notes and recorded runs |

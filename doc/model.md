@@ -22,6 +22,7 @@ Every voltage is a deviation from the operating point (v0_n). With n and m runni
 - M2 carries sum of m_ij p^i q^j from y to out, with p = dv_y - dv_gm and q = dv_o - dv_gm, up to fifth order and third order in p.
 - The charge at out is q_2 dv_o^2 + q_3 dv_o^3 + q_4 dv_o^4.
 - The supply pin draws idd, and a series source at rfin carries the core's input noise noise_v.
+- Each controlling voltage stays inside the window that its polynomial was fitted on (window_u to window_o). The two-tone swings inside the windows, and the DC search cannot settle on the polynomials' far roots.
 
 ## Parameters from the core
 
@@ -36,14 +37,15 @@ The search characterises the extracted core at each code in one deck (benches/tr
 | g, c | the same runs, the core's admittance at its pins less what the polynomials' linear terms add, split into real part and imaginary part over omega |
 | q | the core's capacitance at out over 17 levels of out, fitted and integrated, less its linear part |
 | noise_v | the transistors' input noise at 7.25 GHz at the picked code, less the mixer load's |
+| window_u to window_o | the half width of each fit, 1.2 times the two-tone's peak or at least 0.1 V (0.13 V for M1b) |
 
 The network is exact at 7.25 GHz. At 14.4 GHz the core's measured admittance differs from G + jwC mainly in the input capacitor's series loss, and at 100 MHz the inductors hold the ports.
 
 ## Agreement
 
-The trim bench prints model_error_db, the model's IIP3 less the transistors' at the picked code. On the extracted core at the four corners (signoff sim of the trim bench on the tree that landed the model) it read 1.09 dB at tt, 0.19 dB at ss_hot, 1.10 dB at ss_cold and 0.91 dB at ff_cold, within the specification's 1.5 dB. At tt the model reads code 5 0.1 dB above code 6, while the transistors read code 6 1.0 dB above code 5, so the search gives away 1.0 dB there.
+The trim bench prints model_error_db, the model's IIP3 less the transistors' at the picked code. In the sign-off run of commit f6340ef it read 0.56 dB at tt, 1.02 dB at ss_hot, 1.26 dB at ss_cold and 1.13 dB at ff_cold, within the specification's 1.5 dB and above the 1.0 dB that we aimed at at three corners. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) shows the model's peak one or two codes from the transistors' (7 against 8 at tt, 10 against 12 at ss_hot, 14 against 13 at ss_cold, 7 against 8 at ff_cold), and the search gives away at most 0.43 dB. At the crossing of fast transistors and slow passives the model read 2.43 dB high.
 
-We found two effects that the model leaves out.
+The model reads high where the cancellation is deep. With L2 at 1.15 nH it read 2.0 dB high at tt, so the design was not tuned further on the model alone. We found two effects that it leaves out.
 
-- The transistors put 8 to 10 dB more second harmonic at out and less at y than the model. M2's second-order current at 14.5 GHz does not leave the channel at the drain as it enters at the source, which a quasi-static polynomial from y to out cannot hold.
-- M1a's gate-source charge makes the capacitance at s fall by about 320 fF/V. Adding it as a charge at s moved the model 0.3 to 0.8 dB at codes 0, 5 and 6 without better agreement overall, so the model leaves it out.
+- The transistors put 8 to 10 dB more second harmonic at out and less at y than the model. M2's second-order current at 14.5 GHz does not leave the channel at the drain as it enters at the source, which a quasi-static polynomial from y to out cannot hold. The second harmonic returns into the third-order products through the mixer load and M2.
+- M1a's gate-source charge makes the capacitance at s fall by about 320 fF/V. Adding it as a charge at s moved the model by 0.3 to 0.8 dB at codes 0, 5 and 6 without better agreement overall, so the model leaves it out.
