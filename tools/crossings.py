@@ -206,6 +206,12 @@ def provenance():
     return commit, changed, started
 
 
+def tree_provenance():
+    """Text naming the tree that a recorded run ran on, and its start time."""
+    commit, changed, started = provenance()
+    return tree_text(commit, changed), started
+
+
 def tree_text(commit, changed):
     if not changed:
         return f"commit {commit}"

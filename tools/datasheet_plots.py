@@ -164,14 +164,6 @@ def read_frequency_run(out, corner, code):
     return run_log_curve(log.read_text(), corner, code)
 
 
-def provenance():
-    try:
-        commit, changed, started = crossings.provenance()
-    except crossings.CrossingError as error:
-        raise DatasheetError(str(error)) from None
-    return crossings.tree_text(commit, changed), started
-
-
 def frequency_report(curves, command, tree, started, code_source):
     lines = [
         "# Gain, S11 and NF against frequency at every signed-off corner",
@@ -216,7 +208,7 @@ def run_frequency(arguments):
     else:
         codes = signoff_codes(arguments.signoff, corners)
         code_source = f"the code that the trim bench printed at each corner in the sign-off run in {arguments.signoff}"
-    tree, started = provenance()
+    tree, started = crossings.tree_provenance()
     out = (ROOT / arguments.out).resolve()
     jobs = [(corner, codes[corner], out / corner) for corner in corners]
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
@@ -666,6 +658,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DatasheetError, OSError) as error:
+    except (DatasheetError, crossings.CrossingError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         sys.exit(1)

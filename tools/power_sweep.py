@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings  # noqa: E402
 import iip3  # noqa: E402
+import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/recorded_runs.toml"
@@ -222,21 +223,6 @@ def simulate(job):
     return result.returncode
 
 
-def default_code():
-    match = re.search(r"^\.param\s+code\s*=\s*(\d+)", (ROOT / "benches" / "code.sp").read_text(), re.M)
-    if not match:
-        raise SweepError("benches/code.sp sets no default code")
-    return int(match.group(1))
-
-
-def provenance():
-    try:
-        commit, changed, started = crossings.provenance()
-    except crossings.CrossingError as error:
-        raise SweepError(str(error)) from None
-    return crossings.tree_text(commit, changed), started
-
-
 # DOCUMENT
 def level(value):
     return f"{value:.2f}"
@@ -326,8 +312,8 @@ def main(argv=None):
             raise SweepError(f"{stamp} was not written, so the runs in {out} are not of this command")
         tree, started, default = json.loads(stamp.read_text())
     else:
-        default = default_code() if arguments.code is None else arguments.code
-        tree, started = provenance()
+        default = trim.default_code() if arguments.code is None else arguments.code
+        tree, started = crossings.tree_provenance()
         out.mkdir(parents=True, exist_ok=True)
         stamp.write_text(json.dumps([tree, started, default]))
     codes = (default, 0)
@@ -355,6 +341,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SweepError, iip3.WaveformError, OSError) as error:
+    except (SweepError, trim.TrimError, crossings.CrossingError, iip3.WaveformError, OSError) as error:
         print(f"power_sweep: {error}", file=sys.stderr)
         sys.exit(1)
