@@ -130,7 +130,13 @@ def make_pcells(folder):
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise SystemExit("PYTHON_EXE must name the Python that holds KLayout's module")
-    subprocess.run([python, os.path.join(ROOT, "layout", "pcells.py"), requests, folder], check=True)
+    # The kit's PCell library writes and deletes a preprocessed module under a fixed name in the
+    # temporary folder, so two builds at once (the faults of a sign-off run) remove each other's
+    # file. Each build gets a temporary folder of its own.
+    scratch = os.path.join(folder, "tmp")
+    os.makedirs(scratch, exist_ok=True)
+    subprocess.run([python, os.path.join(ROOT, "layout", "pcells.py"), requests, folder], check=True,
+                   env={**os.environ, "TMPDIR": os.path.abspath(scratch)})
     for name in pcell_requests:
         library = gdstk.read_gds(os.path.join(folder, name + ".gds"))
         cell = [c for c in library.cells if c.name == name][0]
