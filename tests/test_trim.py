@@ -47,6 +47,51 @@ def test_empty_or_broken_curve_fails():
         trim.best_code({1: 2.0, 2: float("nan")})
 
 
+@pytest.mark.parametrize("readings, kept", [({6: 13.5, 7: 14.8, 8: 15.1}, 8), ({6: 15.1, 7: 14.8, 8: 13.5}, 6),
+                                             ({6: 13.5, 7: 15.1, 8: 14.8}, 7)])
+def test_kept_code_is_the_highest_transistor_reading(readings, kept):
+    assert trim.kept_code(7, readings) == kept
+
+
+def test_tie_keeps_the_search_code_then_the_lower():
+    assert trim.kept_code(7, {6: 14.0, 7: 14.0, 8: 14.0}) == 7
+    assert trim.kept_code(7, {6: 15.0, 7: 14.0, 8: 15.0}) == 6
+
+
+def test_neighbours_stay_inside_the_codes_with_m1b_on():
+    assert trim.confirmed_codes(1) == [1, 2]
+    assert trim.confirmed_codes(15) == [15, 14]
+    assert trim.kept_code(1, {0: 30.0, 1: 9.0, 2: 8.0}) == 1
+    with pytest.raises(trim.TrimError):
+        trim.confirmed_codes(0)
+
+
+@pytest.mark.parametrize("readings", [{6: 13.5, 7: 14.8}, {6: 13.5, 7: 14.8, 8: float("nan")},
+                                      {6: 13.5, 7: float("inf"), 8: 14.0}, {}])
+def test_missing_or_broken_neighbour_fails(readings):
+    with pytest.raises(trim.TrimError):
+        trim.kept_code(7, readings)
+
+
+def test_decks_share_the_codes():
+    assert trim.deck_codes([7, 6, 8, 0]) == [[7, 0], [6], [8]]
+    assert trim.deck_codes([15, 14]) == [[15], [14]]
+    assert trim.deck_codes([7, 6, 8, 0], decks=2) == [[7, 8], [6, 0]]
+    with pytest.raises(trim.TrimError):
+        trim.deck_codes([7, 7, 8])
+
+
+@pytest.mark.parametrize("text, count", [(None, 3), ("2", 2), ("1", 1)])
+def test_deck_count_from_the_environment(text, count):
+    assert trim.deck_count(text) == count
+
+
+@pytest.mark.parametrize("text", ["0", "4", "two", ""])
+def test_garbled_deck_count_fails(text):
+    with pytest.raises(trim.TrimError):
+        trim.deck_count(text)
+
+
 def test_source_amplitude_of_minus_twenty_dbm():
     # 10 uW available from 50 ohm needs 63.2 mV of EMF peak
     assert trim.source_amplitude() == pytest.approx(0.063246, rel=1e-4)

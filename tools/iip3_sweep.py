@@ -99,11 +99,15 @@ def read_curve(run):
     if not log.is_file():
         raise SweepError(f"{log} was not written")
     curve = read_trim_log(log.read_text(), run.corner)
-    if printed.get("code") != curve.picked:
-        raise SweepError(f"the bench printed code {printed.get('code')} at {run.corner}, its log {curve.picked}")
-    if abs(printed.get("iip3_dbm", math.nan) - curve.two_tone[curve.picked]) > AGREEMENT_DB:
+    if printed.get("search_code") != curve.picked:
+        raise SweepError(f"the bench printed search code {printed.get('search_code')} at {run.corner}, "
+                         f"its log {curve.picked}")
+    kept = printed.get("code")
+    if kept not in curve.two_tone:
+        raise SweepError(f"the bench printed code {kept} at {run.corner}, which its log lacks")
+    if abs(printed.get("iip3_dbm", math.nan) - curve.two_tone[kept]) > AGREEMENT_DB:
         raise SweepError(f"the bench printed IIP3 {printed.get('iip3_dbm')} dBm at {run.corner}, "
-                         f"its log {curve.two_tone[curve.picked]} dBm")
+                         f"its log {curve.two_tone[kept]} dBm")
     return curve
 
 

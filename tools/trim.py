@@ -1,5 +1,6 @@
 import argparse
 import math
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import resource
@@ -47,6 +48,9 @@ SEARCH_OPTIONS = ".options klu"
 # 11.35 under the trapezoidal rule at 2 ps and 11.40 under gear at 1 ps), so the two-tones
 # override the corner's integration method.
 TWO_TONE_OPTIONS = ".options method=trap"
+# The transistor two-tones run as separate decks side by side, so that the neighbours of the
+# search's code cost the bench little wall time. TRIM_DECKS lowers the count on a busy machine.
+TWO_TONE_DECKS = 3
 
 # Ports of the core in the order of the model's network, and the deck's excitations
 PORTS = ("r", "s", "x", "y", "o")
@@ -400,6 +404,39 @@ def model_core(folder, code, values):
     return [model.load_line(), f".include {card}"]
 
 
+def deck_codes(codes, decks=TWO_TONE_DECKS):
+    """The codes shared out over at most `decks` decks, the first codes each leading a deck."""
+    if decks < 1:
+        raise TrimError(f"{decks} two-tone decks")
+    if len(set(codes)) != len(codes):
+        raise TrimError(f"codes {codes} repeat")
+    count = min(decks, len(codes))
+    return [list(codes[start::count]) for start in range(count)]
+
+
+def deck_count(text):
+    if text is None:
+        return TWO_TONE_DECKS
+    if not text.strip().isdigit() or not 1 <= int(text) <= TWO_TONE_DECKS:
+        raise TrimError(f"TRIM_DECKS is {text!r}, expected 1 to {TWO_TONE_DECKS}")
+    return int(text)
+
+
+def transistor_two_tones(folder, header, netlist, codes, operating):
+    """Transistor two-tones of the codes, in decks that run side by side, each checked against the search."""
+    groups = deck_codes(codes, deck_count(os.environ.get("TRIM_DECKS")))
+    places = [folder / f"transistors_{index + 1}" for index in range(len(groups))]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        runs = list(pool.map(lambda place, group: two_tone(place, header, [f".include {netlist}"], group, operating),
+                             places, groups))
+    readings, noise, gain = {}, {}, {}
+    for run in runs:
+        readings.update(run.readings)
+        noise.update(run.noise)
+        gain.update(run.gain)
+    return TwoTone(readings, noise, gain)
+
+
 def model_two_tones(folder, header, table, operating):
     """Model IIP3 and input noise of each code, one deck a code, since each code has its own parameters."""
     readings, noise, gain = {}, {}, {}
@@ -412,6 +449,27 @@ def model_two_tones(folder, header, table, operating):
 
 
 # SEARCH
+def confirmed_codes(search_code):
+    """The search's code and its neighbours with M1b on, the codes that the transistors confirm."""
+    if search_code not in CODES or search_code == 0:
+        raise TrimError(f"the search's code {search_code} does not turn M1b on")
+    return [code for code in (search_code, search_code - 1, search_code + 1) if code in CODES and code != 0]
+
+
+def kept_code(search_code, readings):
+    """Code of the highest transistor IIP3 among the confirmed codes.
+
+    A tie keeps the search's code, then the lower code.
+    """
+    codes = confirmed_codes(search_code)
+    missing = [code for code in codes if code not in readings]
+    if missing:
+        raise TrimError(f"no transistor two-tone at codes {missing} beside the search's code {search_code}")
+    if any(not math.isfinite(readings[code]) for code in codes):
+        raise TrimError(f"a transistor IIP3 beside the search's code {search_code} is not finite")
+    return max(sorted(codes), key=lambda code: (readings[code], code == search_code))
+
+
 def best_code(predicted):
     """Code of the highest model IIP3; the lower code wins a tie."""
     if not predicted:
@@ -499,15 +557,18 @@ def main(argv=None):
         note(f"corner {corner}")
         modelled, table, operating = search(folder, header, netlist, note)
         predicted = modelled.readings
-        code = best_code({c: reading.iip3_dbm for c, reading in predicted.items() if c != 0})
-        note(f"picked code {code}, model {predicted[code].iip3_dbm:.2f} dBm; search took "
+        search_code = best_code({c: reading.iip3_dbm for c, reading in predicted.items() if c != 0})
+        note(f"picked code {search_code}, model {predicted[search_code].iip3_dbm:.2f} dBm; search took "
              f"{time.time() - started:.0f} s, ngspice CPU {cpu_seconds():.1f} s")
 
-        codes = [code] + ([0] if corner == "tt" else [])
+        codes = confirmed_codes(search_code) + ([0] if corner == "tt" else [])
         if arguments.curve:
             codes += [c for c in CODES if c not in codes]
-        transistors = two_tone(folder / "transistors", header, [f".include {netlist}"], codes, operating)
+        transistors = transistor_two_tones(folder, header, netlist, codes, operating)
         readings = transistors.readings
+        code = kept_code(search_code, {c: reading.iip3_dbm for c, reading in readings.items()})
+        note(f"kept code {code} of codes {', '.join(str(c) for c in sorted(confirmed_codes(search_code)))}, "
+             f"transistors {readings[code].iip3_dbm:.2f} dBm")
         note("code  two-tone (dBm)  low  high  model (dBm)  low  high")
         for each in sorted(set(readings) | set(predicted)):
             reading = readings.get(each)
@@ -528,6 +589,7 @@ def main(argv=None):
 
     transistor = readings[code].iip3_dbm
     print(f"code = {code}")
+    print(f"search_code = {search_code}")
     print(f"iip3_dbm = {transistor:.3f}")
     print(f"iip3_model_dbm = {predicted[code].iip3_dbm:.3f}")
     print(f"model_error_db = {abs(predicted[code].iip3_dbm - transistor):.3f}")
