@@ -87,20 +87,66 @@ dc vld -0.2 0.2 0.04 vlo -1 1 0.1
 wrdata m2.txt v(y) v(out) v(xcore.vb2) i(vsense_y)
 destroy all
 
-* NETWORK AT OUT OVER THE LEVEL OF OUT
-foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
-  alter vlo dc = $level
+* NETWORK OVER THE LEVEL OF EACH PORT
+* The charges beyond the network's linear part come from the capacitance at each level.
+* LEVEL OF S
+* Each level costs six operating points, so the sweeps hold only the levels that the fits use.
+foreach level -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0.0 0.015 0.03 0.045 0.06 0.075 0.09 0.105
+  alter vls dc = $level
   op
-  wrdata level_{$level}_op.txt v(out)
+  wrdata level_s_{$level}_op.txt v(rfin) v(s) v(x) v(y) v(out)
   destroy all
   ac lin 1 7.25g 7.25g
-  wrdata level_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+  wrdata level_s_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
   destroy all
   alter @vtone1[acmag] = 0
   foreach port s x y o
     alter @iport_{$port}[acmag] = 1
     ac lin 1 7.25g 7.25g
-    wrdata level_{$level}_{$port}.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+    wrdata level_s_{$level}_{$port}.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+    alter @iport_{$port}[acmag] = 0
+    destroy all
+  end
+  alter @vtone1[acmag] = 1
+end
+alter vls dc = 0
+
+* LEVEL OF X AND Y
+* Closer near the operating point, where y swings a tenth of a volt
+foreach level -0.4 -0.2 -0.1 -0.075 -0.05 -0.025 0.0 0.025 0.05 0.075 0.1 0.2 0.4
+  alter vld dc = $level
+  op
+  wrdata level_d_{$level}_op.txt v(rfin) v(s) v(x) v(y) v(out)
+  destroy all
+  ac lin 1 7.25g 7.25g
+  wrdata level_d_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+  destroy all
+  alter @vtone1[acmag] = 0
+  foreach port s x y o
+    alter @iport_{$port}[acmag] = 1
+    ac lin 1 7.25g 7.25g
+    wrdata level_d_{$level}_{$port}.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+    alter @iport_{$port}[acmag] = 0
+    destroy all
+  end
+  alter @vtone1[acmag] = 1
+end
+alter vld dc = 0
+
+* LEVEL OF OUT
+foreach level -0.8 -0.6 -0.4 -0.2 -0.1 0.0 0.1 0.2 0.4 0.6 0.8
+  alter vlo dc = $level
+  op
+  wrdata level_o_{$level}_op.txt v(rfin) v(s) v(x) v(y) v(out)
+  destroy all
+  ac lin 1 7.25g 7.25g
+  wrdata level_o_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+  destroy all
+  alter @vtone1[acmag] = 0
+  foreach port s x y o
+    alter @iport_{$port}[acmag] = 1
+    ac lin 1 7.25g 7.25g
+    wrdata level_o_{$level}_{$port}.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
     alter @iport_{$port}[acmag] = 0
     destroy all
   end

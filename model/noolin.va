@@ -146,10 +146,63 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
     parameter real m_1_4 = 0.0;
     parameter real m_0_5 = 0.0;
 
-    // CHARGE AT OUT
-    parameter real q_2 = 0.0;
-    parameter real q_3 = 0.0;
-    parameter real q_4 = 0.0;
+    // CHARGES AT S, X, Y AND OUT, H_KJ_N AT K PER DV_J^N, H_K_SX AND H_K_YO PER PRODUCT
+    parameter real h_ss_2 = 0.0;
+    parameter real h_ss_3 = 0.0;
+    parameter real h_ss_4 = 0.0;
+    parameter real h_sx_2 = 0.0;
+    parameter real h_sx_3 = 0.0;
+    parameter real h_sx_4 = 0.0;
+    parameter real h_sy_2 = 0.0;
+    parameter real h_sy_3 = 0.0;
+    parameter real h_sy_4 = 0.0;
+    parameter real h_so_2 = 0.0;
+    parameter real h_so_3 = 0.0;
+    parameter real h_so_4 = 0.0;
+    parameter real h_s_sx = 0.0;
+    parameter real h_s_yo = 0.0;
+    parameter real h_xs_2 = 0.0;
+    parameter real h_xs_3 = 0.0;
+    parameter real h_xs_4 = 0.0;
+    parameter real h_xx_2 = 0.0;
+    parameter real h_xx_3 = 0.0;
+    parameter real h_xx_4 = 0.0;
+    parameter real h_xy_2 = 0.0;
+    parameter real h_xy_3 = 0.0;
+    parameter real h_xy_4 = 0.0;
+    parameter real h_xo_2 = 0.0;
+    parameter real h_xo_3 = 0.0;
+    parameter real h_xo_4 = 0.0;
+    parameter real h_x_sx = 0.0;
+    parameter real h_x_yo = 0.0;
+    parameter real h_ys_2 = 0.0;
+    parameter real h_ys_3 = 0.0;
+    parameter real h_ys_4 = 0.0;
+    parameter real h_yx_2 = 0.0;
+    parameter real h_yx_3 = 0.0;
+    parameter real h_yx_4 = 0.0;
+    parameter real h_yy_2 = 0.0;
+    parameter real h_yy_3 = 0.0;
+    parameter real h_yy_4 = 0.0;
+    parameter real h_yo_2 = 0.0;
+    parameter real h_yo_3 = 0.0;
+    parameter real h_yo_4 = 0.0;
+    parameter real h_y_sx = 0.0;
+    parameter real h_y_yo = 0.0;
+    parameter real h_os_2 = 0.0;
+    parameter real h_os_3 = 0.0;
+    parameter real h_os_4 = 0.0;
+    parameter real h_ox_2 = 0.0;
+    parameter real h_ox_3 = 0.0;
+    parameter real h_ox_4 = 0.0;
+    parameter real h_oy_2 = 0.0;
+    parameter real h_oy_3 = 0.0;
+    parameter real h_oy_4 = 0.0;
+    parameter real h_oo_2 = 0.0;
+    parameter real h_oo_3 = 0.0;
+    parameter real h_oo_4 = 0.0;
+    parameter real h_o_sx = 0.0;
+    parameter real h_o_yo = 0.0;
 
     // SUPPLY
     parameter real idd = 0.0;
@@ -165,6 +218,9 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
     parameter real window_v = 1.0e3;
     parameter real window_p = 1.0e3;
     parameter real window_q = 1.0e3;
+    parameter real window_s = 1.0e3;
+    parameter real window_x = 1.0e3;
+    parameter real window_y = 1.0e3;
     parameter real window_o = 1.0e3;
 
     real dv_r, dv_s, dv_x, dv_y, dv_o;
@@ -172,7 +228,7 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
     real u, u2, u3, u4, u5, w, w2, w3, w4, w5;
     real v, v2, v3, v4;
     real p, p2, p3, q, q2, q3, q4, q5;
-    real o;
+    real cs, cx, cy, co;
 
     analog begin
         // OPERATING POINT
@@ -247,9 +303,31 @@ module noolin_core_model(rfin, s, x, y, out, vdd, vss);
                    + m_3_1 * p3 * q + m_2_2 * p2 * q2 + m_1_3 * p * q3 + m_0_4 * q4
                    + m_3_2 * p3 * q2 + m_2_3 * p2 * q3 + m_1_4 * p * q4 + m_0_5 * q5;
 
-        // CHARGE AT OUT
-        o = min(max(dv_o, -window_o), window_o);
-        I(out, vss) <+ ddt(q_2 * o * o + q_3 * o * o * o + q_4 * o * o * o * o);
+        // CHARGES
+        cs = min(max(dv_s, -window_s), window_s);
+        cx = min(max(dv_x, -window_x), window_x);
+        cy = min(max(dv_y, -window_y), window_y);
+        co = min(max(dv_o, -window_o), window_o);
+        I(s, vss) <+ ddt((h_ss_2 + (h_ss_3 + h_ss_4 * cs) * cs) * cs * cs
+                 + (h_sx_2 + (h_sx_3 + h_sx_4 * cx) * cx) * cx * cx
+                 + (h_sy_2 + (h_sy_3 + h_sy_4 * cy) * cy) * cy * cy
+                 + (h_so_2 + (h_so_3 + h_so_4 * co) * co) * co * co
+                 + h_s_sx * cs * cx + h_s_yo * cy * co);
+        I(x, vss) <+ ddt((h_xs_2 + (h_xs_3 + h_xs_4 * cs) * cs) * cs * cs
+                 + (h_xx_2 + (h_xx_3 + h_xx_4 * cx) * cx) * cx * cx
+                 + (h_xy_2 + (h_xy_3 + h_xy_4 * cy) * cy) * cy * cy
+                 + (h_xo_2 + (h_xo_3 + h_xo_4 * co) * co) * co * co
+                 + h_x_sx * cs * cx + h_x_yo * cy * co);
+        I(y, vss) <+ ddt((h_ys_2 + (h_ys_3 + h_ys_4 * cs) * cs) * cs * cs
+                 + (h_yx_2 + (h_yx_3 + h_yx_4 * cx) * cx) * cx * cx
+                 + (h_yy_2 + (h_yy_3 + h_yy_4 * cy) * cy) * cy * cy
+                 + (h_yo_2 + (h_yo_3 + h_yo_4 * co) * co) * co * co
+                 + h_y_sx * cs * cx + h_y_yo * cy * co);
+        I(out, vss) <+ ddt((h_os_2 + (h_os_3 + h_os_4 * cs) * cs) * cs * cs
+                 + (h_ox_2 + (h_ox_3 + h_ox_4 * cx) * cx) * cx * cx
+                 + (h_oy_2 + (h_oy_3 + h_oy_4 * cy) * cy) * cy * cy
+                 + (h_oo_2 + (h_oo_3 + h_oo_4 * co) * co) * co * co
+                 + h_o_sx * cs * cx + h_o_yo * cy * co);
 
         // SUPPLY
         I(vdd, vss) <+ idd;

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -62,7 +63,7 @@ INSTANCE = "Nmodel rfin s x y out vdd 0 core\nVdd vdd 0 1.2\n"
 # PARAMETER LIST
 def test_parameters_equal_the_declarations():
     model.check_declarations()
-    assert len(model.PARAMETERS) == 130
+    assert len(model.PARAMETERS) == 186
     assert list(model.PARAMETERS) == model.declared()
 
 
@@ -321,3 +322,32 @@ def test_two_tone_matches_closed_form(osdi, tmp_path, bare_init):
     assert min(reading.tone_db) == pytest.approx(iip3.decibel(tone), abs=0.1)
     assert reading.low_dbm == pytest.approx(expected, abs=0.3)
     assert reading.high_dbm == pytest.approx(expected, abs=0.3)
+
+
+# CHARGES
+def second_harmonic(time, signal, frequency):
+    """Sine and cosine parts of a signal at twice frequency, over its last whole period."""
+    period = 1 / frequency
+    keep = time >= time[-1] - period
+    grid = np.linspace(time[-1] - period, time[-1], 2000, endpoint=False)
+    values = np.interp(grid, time[keep], signal[keep])
+    phase = 2 * np.pi * 2 * frequency * grid
+    return 2 * np.mean(values * np.sin(phase)), 2 * np.mean(values * np.cos(phase))
+
+
+@pytest.mark.parametrize("values", [{"h_xx_2": -1.2e-14}, {"h_xx_2": 2.4e-14}, {"h_x_sx": -1.2e-14}])
+def test_charge_at_x_draws_its_second_harmonic(osdi, tmp_path, bare_init, values):
+    # x and s follow one sine of 0.1 V, so Q = h A^2 cos^2 and the current is -h A^2 w sin(2wt)
+    amplitude, frequency = 0.1, 7.25e9
+    circuit = INSTANCE + (f"Vx x 0 dc 0 sin(0 {amplitude} {frequency:g} 0 0 90)\n"
+                          f"Vs s 0 dc 0 sin(0 {amplitude} {frequency:g} 0 0 90)\n"
+                          "Rrfin rfin 0 1k\nRy y 0 1k\nRout out 0 1k\n")
+    simulate(tmp_path, osdi, card_of(values), circuit, "\n".join([
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        "tran 0.5p 0.6n 0 0.5p", "wrdata model_charge.txt i(vx)"]))
+    time, current = iip3.read_wrdata(tmp_path / "model_charge.txt", "i(vx)")
+    sine, cosine = second_harmonic(time, current, frequency)
+    charge = sum(values.values())
+    # i(vx) runs into the source's positive pin, against the current into the model at x
+    assert sine == pytest.approx(charge * amplitude ** 2 * 2 * math.pi * frequency, rel=0.02)
+    assert abs(cosine) < 0.05 * abs(sine)

@@ -192,10 +192,12 @@ def polynomial2(terms, order=5):
     return fit.Polynomial2((0.0, 0.0), (1.0, 1.0), table, 0.0)
 
 
-def devices(m1a=None, m1b=None, m2=None, charge=None):
+def devices(m1a=None, m1b=None, m2=None, charges=None):
     one = lambda coefficients: fit.Polynomial(0.0, 1.0, np.array(coefficients, dtype=float), 0.0)
-    return trim.Devices(polynomial2(m1a or {}), one(m1b or [0.0] * 8), polynomial2(m2 or {}),
-                        one(charge or [0.0] * 5))
+    values = {name: 0.0 for name in model.PARAMETERS if name.startswith("h_")}
+    values.update(charges or {})
+    return trim.Devices(polynomial2(m1a or {}), one(m1b or [0.0] * 8), polynomial2(m2 or {}), values,
+                        {port: 0.1 for port in trim.CHARGED})
 
 
 def bare_network(transfer=None):
@@ -256,11 +258,12 @@ def test_parameters_keep_the_network_whole_once_the_slopes_move_to_the_devices()
 
 def test_parameters_name_every_model_parameter():
     parts = devices(m1a={(3, 0): -0.45, (0, 5): 1.0}, m1b=[0, 1, 2, 3, 4, 5, 6, 7], m2={(3, 2): 0.1},
-                    charge=[0, 70e-15, 4e-15, 3e-16, -1e-16])
+                    charges={"h_oo_3": 3e-16, "h_x_sx": -2e-13})
     values = trim.parameters(operating(), bare_network(), parts, noise_v=1e-9)
     assert set(values) == set(model.PARAMETERS)
     assert values["a_3_0"] == -0.45 and values["a_0_5"] == 1.0 and values["m_3_2"] == 0.1
-    assert values["b_7"] == 7 and values["q_3"] == 3e-16 and values["noise_v"] == 1e-9
+    assert values["b_7"] == 7 and values["h_oo_3"] == 3e-16 and values["noise_v"] == 1e-9
+    assert values["h_x_sx"] == -2e-13 and values["window_x"] == 0.1
 
 
 def test_swings_follow_the_source_transfers():
@@ -274,6 +277,61 @@ def test_swings_follow_the_source_transfers():
     assert swing["m"] == (trim.SWING_FLOOR, pytest.approx(2 * 1.2 * 2.57 * 0.2))
 
 
+# Levels of the characterisation deck
+LEVELS = {"s": np.linspace(-0.12, 0.12, 17),
+          "d": np.array([-0.4, -0.3, -0.2, -0.15, -0.1, -0.075, -0.05, -0.025, 0, 0.025, 0.05, 0.075, 0.1, 0.15,
+                         0.2, 0.3, 0.4]),
+          "o": np.linspace(-0.8, 0.8, 17)}
+SWINGS = {"s": (0.1,), "x": (0.24,), "y": (0.117,), "o": (0.5,)}
+
+
+def level_sweep(op, moved, steps, capacitance):
+    """Levels moving the given ports by steps, with capacitance(voltages) at each."""
+    voltages = np.tile(op.nodes, (len(steps), 1))
+    for port in moved:
+        voltages[:, trim.PORTS.index(port)] += steps
+    return voltages, np.array([capacitance(row) for row in voltages])
+
+
+def flat_levels(op, diagonal=70e-15):
+    constant = lambda row: np.eye(5) * diagonal
+    return {sweep: level_sweep(op, moved, LEVELS[sweep], constant) for sweep, moved in trim.LEVEL_SWEEPS.items()}
+
+
+def test_charges_integrate_the_capacitance_over_each_level():
+    op = operating()
+    s, x, y, o = (trim.PORTS.index(port) for port in "sxyo")
+    nodes = op.nodes
+
+    def capacitance(row):
+        table = np.eye(5) * 70e-15
+        table[x, x] += -23e-15 * (row[x] - nodes[x]) + 6e-15 * (row[x] - nodes[x]) ** 2
+        table[x, s] += -340e-15 * (row[s] - nodes[s])
+        table[x, x] += -40e-15 * (row[s] - nodes[s])
+        table[o, y] += 26e-15 * (row[y] - nodes[y])
+        return table
+
+    levels = {sweep: level_sweep(op, moved, LEVELS[sweep], capacitance) for sweep, moved in trim.LEVEL_SWEEPS.items()}
+    charges, own = trim.port_charges(op, SWINGS, levels)
+    assert charges["h_xx_2"] == pytest.approx(-23e-15 / 2)
+    assert charges["h_xx_3"] == pytest.approx(6e-15 / 3)
+    assert charges["h_xs_2"] == pytest.approx(-340e-15 / 2)
+    assert charges["h_x_sx"] == pytest.approx(-40e-15)
+    assert charges["h_oy_2"] == pytest.approx(26e-15 / 2)
+    assert charges["h_yo_2"] == pytest.approx(0, abs=1e-25) and charges["h_s_sx"] == pytest.approx(0, abs=1e-25)
+    assert own["x"] == pytest.approx(70e-15)
+
+
+def test_missing_or_short_level_sweep_fails(tmp_path):
+    op = operating()
+    levels = flat_levels(op)
+    del levels["d"]
+    with pytest.raises(trim.TrimError, match="sweep d"):
+        trim.port_charges(op, SWINGS, levels)
+    with pytest.raises(trim.TrimError, match="levels"):
+        trim.level_capacitances(tmp_path, "s")
+
+
 def test_slope_against_its_sign_fails(tmp_path):
     """A sweep whose M1a current rises with its source is a mislabelled or reversed column."""
     network = bare_network()
@@ -284,9 +342,8 @@ def test_slope_against_its_sign_fails(tmp_path):
     m2 = np.column_stack([y.ravel(), out.ravel(), np.full(y.size, 0.41), 0.03 * (y.ravel() - 0.41) - 1e-3 * out.ravel()])
     gate = np.linspace(0.38, 1.1, 37)
     m1b = np.column_stack([gate, gate + 0.45, 1e-3 * gate, np.zeros(gate.size)])
-    levels = np.column_stack([np.linspace(-0.8, 0.8, 17), np.full(17, 70e-15)])
-    sweeps = {"m1a": m1a, "m2": m2, "m1b": m1b, "out": levels}
     op = operating((0.0, 0.003, 1.19, 1.194, 0.03))
+    sweeps = {"m1a": m1a, "m2": m2, "m1b": m1b, "levels": flat_levels(op)}
     found = trim.fit_devices(op, network, trim.source_amplitude(), sweeps)
     assert found.m1a.term(1, 0) == pytest.approx(-0.04, rel=1e-6)
     sweeps["m1a"] = m1a * np.array([1, 1, 1, -1])

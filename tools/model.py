@@ -8,6 +8,8 @@ SOURCE = ROOT / "model" / "noolin.va"
 MODULE = "noolin_core_model"
 NODES = ("r", "s", "x", "y", "o")
 GATES = ("a", "b", "m")
+CHARGED = ("s", "x", "y", "o")
+PAIRS = ("sx", "yo")
 SIGNIFICANT = 12
 WIDTH = 100
 
@@ -39,9 +41,11 @@ def parameter_names():
     names += terms("a", 5)
     names += [f"b_{power}" for power in range(1, 8)]
     names += terms("m", 5, highest_first=3)
-    names += [f"q_{power}" for power in range(2, 5)]
+    for port in CHARGED:
+        names += [f"h_{port}{voltage}_{power}" for voltage in CHARGED for power in range(2, 5)]
+        names += [f"h_{port}_{pair}" for pair in PAIRS]
     names += ["idd", "noise_v"]
-    names += [f"window_{voltage}" for voltage in ("u", "w", "v", "p", "q", "o")]
+    names += [f"window_{voltage}" for voltage in ("u", "w", "v", "p", "q", "s", "x", "y", "o")]
     return tuple(names)
 
 

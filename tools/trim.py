@@ -37,6 +37,12 @@ M1B_SWING_FLOOR = 0.13
 M2_ORDER = 5
 M2_SOURCE_ORDER = 3
 CAPACITANCE_ORDER = 3
+# Level sweeps of the characterisation by their files' prefix, with the ports that each moves.
+# The sweep of Ld's return moves x and y together; no device of the core spans the two.
+LEVEL_SWEEPS = {"s": ("s",), "d": ("x", "y"), "o": ("o",)}
+CHARGED = model.CHARGED
+# Each product of two port voltages in the charges comes from the sweep of its first voltage
+PAIRS = {"sx": "s", "yo": "o"}
 AGREEMENT = 1e-4
 # The model reaches its operating point through the inductors' DC drops, within a millivolt
 MODEL_OFFSET = 1e-3
@@ -199,7 +205,8 @@ class Devices:
     m1a: fit.Polynomial2
     m1b: fit.Polynomial
     m2: fit.Polynomial2
-    charge: fit.Polynomial
+    charges: dict    # model parameter: charge coefficient, beyond the network's linear part
+    windows: dict    # port: half width of its charges' fit, volts
 
 
 def swings(network, amplitude):
@@ -207,24 +214,61 @@ def swings(network, amplitude):
     port = dict(zip(PORTS, network.source * amplitude))
     gate = {label: value * amplitude for label, value in network.source_gates.items()}
     drive = {"a": (port["s"] - gate["a"], port["x"] - gate["a"]), "b": (gate["b"],),
-             "m": (port["y"] - gate["m"], port["o"] - gate["m"]), "o": (port["o"],)}
+             "m": (port["y"] - gate["m"], port["o"] - gate["m"]),
+             **{label: (port[label],) for label in CHARGED}}
     return {label: tuple(max(SWING_MARGIN * 2 * abs(value), SWING_FLOOR) for value in values)
             for label, values in drive.items()}
 
 
-def out_capacitance(folder):
-    """Level of out and the core's own capacitance at out there, from the network at each level."""
-    rows = []
-    for path in sorted(folder.glob("level_*_op.txt")):
+def level_capacitances(folder, sweep):
+    """Port voltages and the core's capacitance matrix at each level of one sweep."""
+    voltages, capacitances = [], []
+    for path in sorted(folder.glob(f"level_{sweep}_*_op.txt")):
         stem = path.name[:-len("_op.txt")]
         _, columns = read_columns(path)
-        level = pick(columns, ["v(out)"], path)[0][0]
-        voltages, currents, _, _ = excitation_tables(folder, stem, gate_names=False)[0]
-        network = solve_network(voltages, currents, {}, FREQUENCY)
-        rows.append((level, network.admittance[4, 4].imag / OMEGA))
-    if len(rows) < 10:
-        raise TrimError(f"{len(rows)} levels of out were written, expected at least 10")
-    return np.array(sorted(rows))
+        voltages.append([value[0] for value in pick(columns, NODES, path)])
+        excitation, currents, _, frequency = excitation_tables(folder, stem, gate_names=False)[0]
+        network = solve_network(excitation, currents, {}, frequency)
+        capacitances.append(network.admittance.imag / (2 * math.pi * frequency))
+    if len(voltages) < 10:
+        raise TrimError(f"{len(voltages)} levels of sweep {sweep} were written, expected at least 10")
+    return np.array(voltages), np.array(capacitances)
+
+
+def port_charges(op, swing, levels):
+    """Charges at s, x, y and out beyond their linear part, and the capacitance at each port there.
+
+    The charge at port k in the voltage of port j integrates the capacitance from j to k over
+    the level of j. The slope of that capacitance over the level of another port gives the
+    product term.
+    """
+    charges, own = {}, {}
+    for sweep, moved in LEVEL_SWEEPS.items():
+        if sweep not in levels:
+            raise TrimError(f"no level sweep {sweep}")
+        voltages, capacitances = levels[sweep]
+        for control in moved:
+            j = PORTS.index(control)
+            for port in CHARGED:
+                k = PORTS.index(port)
+                capacitance = fit.fit1(voltages[:, j], capacitances[:, k, j], op.nodes[j], swing[control][0],
+                                       CAPACITANCE_ORDER, f"capacitance from {control} to {port}")
+                if port == control:
+                    own[port] = capacitance.coefficients[0]
+                terms = np.zeros(CAPACITANCE_ORDER + 1)
+                terms[:capacitance.coefficients.size] = capacitance.coefficients
+                for power in range(2, CAPACITANCE_ORDER + 2):
+                    charges[f"h_{port}{control}_{power}"] = terms[power - 1] / power
+        for pair, first in PAIRS.items():
+            if first not in moved:
+                continue
+            j, i = PORTS.index(first), PORTS.index(pair[1] if pair[0] == first else pair[0])
+            for port in CHARGED:
+                k = PORTS.index(port)
+                capacitance = fit.fit1(voltages[:, j], capacitances[:, k, i], op.nodes[j], swing[first][0],
+                                       CAPACITANCE_ORDER, f"capacitance from {PORTS[i]} to {port}")
+                charges[f"h_{port}_{pair}"] = capacitance.coefficients[1]
+    return charges, own
 
 
 def fit_devices(op, network, amplitude, sweeps):
@@ -239,17 +283,16 @@ def fit_devices(op, network, amplitude, sweeps):
     m2 = fit.fit2(grid[:, 0] - grid[:, 2], grid[:, 1] - grid[:, 2], grid[:, 3],
                   (op.nodes[3] - op.gates["m"], op.nodes[4] - op.gates["m"]), swing["m"], M2_ORDER, "M2",
                   M2_SOURCE_ORDER)
-    levels = sweeps["out"]
-    capacitance = fit.fit1(levels[:, 0], levels[:, 1], op.nodes[4], swing["o"][0], CAPACITANCE_ORDER,
-                           "out capacitance")
+    charges, own = port_charges(op, swing, sweeps["levels"])
 
     # M1b is off at code 0, where its slope is leakage and may come out a few nS negative
     signs = {"M1a": m1a.term(1, 0) < 0 < m1a.term(0, 1), "M2": m2.term(0, 1) < 0 < m2.term(1, 0),
-             "M1b": m1b.g1 > -1e-3 * abs(m1a.term(1, 0)), "out capacitance": capacitance.coefficients[0] > 0}
+             "M1b": m1b.g1 > -1e-3 * abs(m1a.term(1, 0)),
+             **{f"{port} capacitance": own[port] > 0 for port in CHARGED}}
     wrong = [name for name, right in signs.items() if not right]
     if wrong:
         raise TrimError(f"fitted slope of {', '.join(wrong)} runs against its expected sign")
-    return Devices(m1a, m1b, m2, capacitance.integral())
+    return Devices(m1a, m1b, m2, charges, {port: swing[port][0] for port in CHARGED})
 
 
 # MODEL PARAMETERS
@@ -290,10 +333,10 @@ def parameters(op, network, devices, noise_v=0.0):
             values[name] = polynomial.term(*(int(power) for power in name.split("_")[1:]))
     for n in range(1, M1B_ORDER + 1):
         values[f"b_{n}"] = devices.m1b.coefficients[n]
-    for n in range(2, CAPACITANCE_ORDER + 2):
-        values[f"q_{n}"] = devices.charge.coefficients[n]
-    windows = (*devices.m1a.swings, devices.m1b.swing, *devices.m2.swings, devices.charge.swing)
-    values.update({f"window_{voltage}": width for voltage, width in zip(("u", "w", "v", "p", "q", "o"), windows)})
+    values.update(devices.charges)
+    windows = (*devices.m1a.swings, devices.m1b.swing, *devices.m2.swings)
+    values.update({f"window_{voltage}": width for voltage, width in zip(("u", "w", "v", "p", "q"), windows)})
+    values.update({f"window_{port}": width for port, width in devices.windows.items()})
     return values
 
 
@@ -489,7 +532,7 @@ def model_parameters(folder, note):
     amplitude = source_amplitude()
     sweeps = {"m1a": sweep(folder / "m1a.txt", ["v(s)", "v(x)", GATES["a"], "i(vsense_s)"]),
               "m2": sweep(folder / "m2.txt", ["v(y)", "v(out)", GATES["m"], "i(vsense_y)"]),
-              "out": out_capacitance(folder)}
+              "levels": {sweep: level_capacitances(folder, sweep) for sweep in LEVEL_SWEEPS}}
     table, operating = {}, {}
     note("code  |c1|  c1 (deg)  |gb/x|  M1a g3 (A/V3)  M1b g1 (S)  M1b g3 (A/V3)  M2 drain g3 (A/V3)  "
          "out q3 (F/V2)")
@@ -503,7 +546,7 @@ def model_parameters(folder, note):
         c1 = network.source[2] / network.source[1]
         note(f"{code:4d}  {abs(c1):5.3f}  {math.degrees(np.angle(c1)):7.1f}  "
              f"{abs(network.transfer['b'][2]):6.3f}  {devices.m1a.term(3, 0):+.4e}  {devices.m1b.g1:+.4e}  "
-             f"{devices.m1b.g3:+.4e}  {devices.m2.term(0, 3):+.4e}  {devices.charge.coefficients[3]:+.4e}")
+             f"{devices.m1b.g3:+.4e}  {devices.m2.term(0, 3):+.4e}  {devices.charges['h_oo_3']:+.4e}")
     return table, operating
 
 

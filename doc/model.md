@@ -20,7 +20,7 @@ Every voltage is a deviation from the operating point (v0_n). With n and m runni
 - M1a carries sum of a_ij u^i w^j from x to s, with u = dv_s - dv_ga and w = dv_x - dv_ga, up to fifth order.
 - M1b carries sum of b_n dv_gb^n from x to vss, up to seventh order.
 - M2 carries sum of m_ij p^i q^j from y to out, with p = dv_y - dv_gm and q = dv_o - dv_gm, up to fifth order and third order in p.
-- The charge at out is q_2 dv_o^2 + q_3 dv_o^3 + q_4 dv_o^4.
+- Each of s, x, y and out carries a charge beyond the network's linear part. At port k it is the sum over the ports j of h_kj_2 dv_j^2 + h_kj_3 dv_j^3 + h_kj_4 dv_j^4, plus h_k_sx dv_s dv_x (M1a's source and drain) and h_k_yo dv_y dv_o (M2's source and drain).
 - The supply pin draws idd, and a series source at rfin carries the core's input noise noise_v.
 - Each controlling voltage stays inside the window that its polynomial was fitted on (window_u to window_o). The two-tone swings inside the windows, and the DC search cannot settle on the polynomials' far roots.
 
@@ -35,9 +35,10 @@ The search characterises the extracted core at each code in one deck (benches/tr
 | b | M1b's gate and drain swept together through the forced vpd, the current at x less the current at s |
 | k | AC runs at 7.25 GHz with five excitations (the source, then current into s, x, y and out), gate voltages against port voltages |
 | g, c | the same runs, the core's admittance at its pins less what the polynomials' linear terms add, split into real part and imaginary part over omega |
-| q | the core's capacitance at out over 17 levels of out, fitted and integrated, less its linear part |
+| h_kj_n | the core's capacitance from port j to port k at levels of j, fitted to third order over j's window and integrated, less its linear part. One sweep moves s (15 levels of Ls's return), one moves x and y together (13 levels of Ld's return) and one moves out (11 levels of Lo's return), each at the default code with an AC network at every level |
+| h_k_sx, h_k_yo | the slope of the capacitance from x to k over the level of s, and from y to k over the level of out |
 | noise_v | the transistors' input noise at 7.25 GHz at the picked code, less the mixer load's |
-| window_u to window_o | the half width of each fit, 1.2 times the two-tone's peak or at least 0.1 V (0.13 V for M1b) |
+| window_u to window_o | the half width of each fit, 1.2 times the two-tone's peak or at least 0.1 V (0.13 V for M1b). The charges use the windows of the port voltages (window_s, window_x, window_y and window_o) |
 
 The network is exact at 7.25 GHz. At 14.4 GHz the core's measured admittance differs from G + jwC mainly in the input capacitor's series loss, and at 100 MHz the inductors hold the ports.
 
