@@ -239,10 +239,10 @@ def crossing_section(name, corner, results, limits):
         if result.failed:
             notes.append(f"The {result.bench} bench failed: {result.error}")
         elif result.bench == "trim":
-            if "code" not in result.printed or "iip3_model_dbm" not in result.printed:
-                raise CrossingError(f"the trim bench printed no code or model IIP3 at {name}")
-            notes.append(f"The trim search picked code {result.printed['code']:.0f}, where the model "
-                         f"read {result.printed['iip3_model_dbm']:.2f} dBm.")
+            if any(key not in result.printed for key in ("code", "search_code", "iip3_model_dbm")):
+                raise CrossingError(f"the trim bench printed no code, search code or model IIP3 at {name}")
+            notes.append(f"The trim search picked code {result.printed['search_code']:.0f} and the trim kept code "
+                         f"{result.printed['code']:.0f}, where the model read {result.printed['iip3_model_dbm']:.2f} dBm.")
     return lines + [""] + [f"- {note}" for note in notes] + [""]
 
 

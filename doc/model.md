@@ -42,11 +42,23 @@ The search characterises the extracted core at each code in one deck (benches/tr
 
 The network is exact at 7.25 GHz. At 14.4 GHz the core's measured admittance differs from G + jwC mainly in the input capacitor's series loss, and at 100 MHz the inductors hold the ports.
 
+## Trim code
+The search ranks the codes on the model's two-tone. The transistors then run a two-tone at the model's pick and at its neighbours with M1b on (codes 1 to 15), and the trim keeps the code of the highest transistor IIP3. A tie keeps the search's code, then the lower code. The bench prints the kept code as code and the model's pick as search_code, and model_error_db is read at the kept code. At tt it also runs code 0.
+
+The transistor two-tones run as up to three decks side by side (TRIM_DECKS lowers the count), each with its own folder, and each checks its operating point against the search's.
+
 ## Agreement
+The trim bench prints model_error_db, the model's IIP3 less the transistors' at the kept code. In the sign-off run of commit f6340ef, before the charges, it read 0.56 dB at tt, 1.02 dB at ss_hot, 1.26 dB at ss_cold and 1.13 dB at ff_cold, and the model read high where the cancellation is deep. With L2 at 1.15 nH it read 2.03 dB high at tt and 1.42 dB high at ss_cold.
 
-The trim bench prints model_error_db, the model's IIP3 less the transistors' at the picked code. In the sign-off run of commit f6340ef it read 0.56 dB at tt, 1.02 dB at ss_hot, 1.26 dB at ss_cold and 1.13 dB at ff_cold, within the specification's 1.5 dB and above the 1.0 dB that we aimed at at three corners. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) shows the model's peak one or two codes from the transistors' (7 against 8 at tt, 10 against 12 at ss_hot, 14 against 13 at ss_cold, 7 against 8 at ff_cold), and the search gives away at most 0.43 dB. At the crossing of fast transistors and slow passives the model read 2.43 dB high.
+The charges at s, x, y and out closed most of that gap (note on the charges of the core missing from the model). The figures below come from the extracted core with the charges in the model.
 
-The model reads high where the cancellation is deep. With L2 at 1.15 nH it read 2.0 dB high at tt, so the design was not tuned further on the model alone. We found two effects that it leaves out.
+| case | search code | kept code | transistors at the kept code (dBm) | model there (dBm) | error (dB) | source |
+|---|---|---|---|---|---|---|
+| L2 1.15 nH, tt | 8 | 8 | 15.45 | 15.10 | 0.35 | model two-tones of the new characterisation against a transistor curve, kept code read off the curve |
+| L2 1.15 nH, ss_cold | 14 | 14 | 9.78 | 9.68 | 0.10 | the same |
+| L2 1.1 nH, tt | 7 | 8 | 15.06 | 14.42 | 0.65 | trim bench |
+| L2 1.1 nH, ss_cold | 12 | 13 | 9.67 | 9.47 | 0.20 | trim bench |
 
-- The transistors put 8 to 10 dB more second harmonic at out and less at y than the model. M2's second-order current at 14.5 GHz does not leave the channel at the drain as it enters at the source, which a quasi-static polynomial from y to out cannot hold. The second harmonic returns into the third-order products through the mixer load and M2.
-- M1a's gate-source charge makes the capacitance at s fall by about 320 fF/V. Adding it as a charge at s moved the model by 0.3 to 0.8 dB at codes 0, 5 and 6 without better agreement overall, so the model leaves it out.
+With L2 at 1.15 nH the model is within 0.64 dB of the transistors at every code at tt and within 0.32 dB at ss_cold, and it peaks at the transistors' best code at both corners. With L2 at 1.1 nH at tt it reads 0.27 dB low at its pick (code 7) and 0.65 dB low at code 8, where the transistors peak, and the confirmation keeps code 8. Against the recorded IIP3 sweep (doc/runs/iip3_sweep.md) it is within 0.65 dB at every code at tt. At ss_cold it reads 0.07 dB low at its pick (code 12) and 0.20 dB low at code 13, where the transistors peak, and it is within 0.39 dB of the sweep at every code (code 0). We have not run ss_hot and ff_cold with the charges.
+
+The trim bench at tt took 297 s of wall time with two decks of transistor two-tones side by side, against about 4 minutes before, and 458 s of ngspice CPU, of which the four transistor two-tones took 346 s. The search took 112 s of ngspice CPU at tt and 115 s at ss_cold against about 77 s and 80 s before, as the three sweeps of levels hold 39 levels where the out sweep held 17. The trim bench at ss_cold took 285 s of wall time.
