@@ -61,6 +61,6 @@ The charges at s, x, y and out closed most of that gap (note on the charges of t
 | L2 1.1 nH, ss_hot | 11 | 12 | 11.69 | 11.86 | 0.18 | trim bench |
 | L2 1.1 nH, ff_cold | 7 | 8 | 16.69 | 16.36 | 0.34 | trim bench |
 
-With L2 at 1.15 nH the model is within 0.64 dB of the transistors at every code at tt and within 0.32 dB at ss_cold, and it peaks at the transistors' best code at both corners. With L2 at 1.1 nH at tt it reads 0.27 dB low at its pick (code 7) and 0.65 dB low at code 8, where the transistors peak, and the confirmation keeps code 8. Against the recorded IIP3 sweep (doc/runs/iip3_sweep.md) it is within 0.65 dB at every code at tt. At ss_cold it reads 0.07 dB low at its pick (code 12) and 0.20 dB low at code 13, where the transistors peak, and it is within 0.39 dB of the sweep at every code (code 0). At ss_hot it is within 0.39 dB of the sweep at every code. At ff_cold it reads 1.03 dB high at its pick (code 7, 17.56 against 16.53 dBm) and within 0.53 dB at every other code, so the confirmation there keeps code 8 and gives nothing away against the sweep. The peak at ff_cold is the narrowest of the four corners, and the model's miss there is still open. We have not run the crossings with the charges.
+With L2 at 1.15 nH the model is within 0.64 dB of the transistors at every code at tt and within 0.32 dB at ss_cold, and it peaks at the transistors' best code at both corners. With L2 at 1.1 nH at tt it reads 0.27 dB low at its pick (code 7) and 0.65 dB low at code 8, where the transistors peak, and the confirmation keeps code 8. Against the recorded IIP3 sweep (doc/runs/iip3_sweep.md) it is within 0.65 dB at every code at tt. At ss_cold it reads 0.07 dB low at its pick (code 12) and 0.20 dB low at code 13, where the transistors peak, and it is within 0.39 dB of the sweep at every code (code 0). At ss_hot it is within 0.39 dB of the sweep at every code. At ff_cold it reads 1.03 dB high at its pick (code 7, 17.56 against 16.53 dBm) and within 0.53 dB at every other code, so the confirmation there keeps code 8 and gives nothing away against the sweep. The model's miss at code 7 there is still open. We have not run the crossings with the charges.
 
 The trim bench at tt took 297 s of wall time with two decks of transistor two-tones side by side, against about 4 minutes before, and 458 s of ngspice CPU, of which the four transistor two-tones took 346 s. The search took 112 s of ngspice CPU at tt and 115 s at ss_cold against about 77 s and 80 s before, as the three sweeps of levels hold 39 levels where the out sweep held 17. The trim bench at ss_cold took 285 s of wall time.
