@@ -59,6 +59,12 @@ crossings: gds model
 iip3-sweep: gds model
 	$(PYTHON) tools/iip3_sweep.py --out build/sweep --report doc/runs/iip3_sweep.md --workers 4
 
+# The mismatch bench's 30 samples at ss_cold, two samples at a time
+.PHONY: mismatch-ss-cold
+MISMATCH_OUT ?= build/mismatch_ss_cold
+mismatch-ss-cold: gds model
+	$(PYTHON) tools/mismatch_corner.py --out $(MISMATCH_OUT) --report doc/runs/mismatch_ss_cold.md --cores 2
+
 # DATASHEET
 # The frequency curves take each corner's trim code from a sign-off run, or from
 # CODES=tt=6,ss_hot=10,... where given.

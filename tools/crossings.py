@@ -48,11 +48,11 @@ class Run:
     output: str
 
 
-def simulate(bench, corner, folder):
-    """One bench at one corner through signoff, one core; its output is kept beside the folder."""
+def simulate(bench, corner, folder, cores=1):
+    """One bench at one corner through signoff; its output is kept beside the folder."""
     folder = Path(folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(folder)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output, returncode = result.stdout + result.stderr, result.returncode
