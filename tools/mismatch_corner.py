@@ -135,7 +135,7 @@ def report(samples, corner, command, tree, started, out, read_only=False):
             lines.append(f"| {sample.seed} | failed | failed | failed |")
         else:
             lines.append(f"| {sample.seed} | {sample.code} | {sample.trimmed:.2f} | {sample.untrimmed:.2f} |")
-    inside = ("every sample's pick lies within codes {0} to {1}" if not summary.outside else
+    inside = ("Every sample's pick lies within codes {0} to {1}" if not summary.outside else
               "{2} of {3} picks lie outside codes {0} to {1} (samples {4})")
     lines += [
         "",
@@ -147,7 +147,7 @@ def report(samples, corner, command, tree, started, out, read_only=False):
         f"| picked codes | {min(codes)} to {max(codes)}, mean {statistics.mean(codes):.2f}, sigma {sigma:.2f} | |",
         "",
         "- " + inside.format(*WINDOW, len(summary.outside), len(codes),
-                             ", ".join(str(sample.seed) for sample in summary.outside)).capitalize() + ".",
+                             ", ".join(str(sample.seed) for sample in summary.outside)) + ".",
     ]
     lines += [f"- Sample {sample.seed} failed: {sample.error}" for sample in failed]
     return "\n".join(lines) + "\n"
