@@ -11,7 +11,7 @@ import gdstk
 # Widths and lengths in um. fingers is the device's finger count, rows the rows of fingers
 # that it is folded into. A change in circuits/ is one edit here.
 M1A = dict(w=4.0, l=0.13, fingers=75, rows=3)
-M1B = dict(w=1.25, l=0.13, fingers=2)
+M1B = dict(w=1.0, l=0.13, fingers=2)
 M2 = dict(w=4.0, l=0.13, fingers=24, rows=2)
 REPLICA = dict(w=1.25, l=0.13, fingers=2)
 MR1 = dict(w=4.0, l=0.13, fingers=2)
@@ -25,7 +25,7 @@ MPS = dict(w=0.3, l=20.0, fingers=1)
 MNS = dict(w=2.0, l=1.0, fingers=1)
 MST = dict(w=1.0, l=0.5, fingers=1)
 MP3 = dict(w=4.0, l=1.0, fingers=24, rows=2)
-MN3 = dict(w=4.5, l=1.0, fingers=42, rows=2)
+MN3 = dict(w=4.5, l=1.0, fingers=50, rows=2)
 MN4 = dict(w=4.5, l=1.0, fingers=4)
 MP5 = dict(w=4.0, l=1.0, fingers=40, rows=2)
 MP4 = dict(w=4.0, l=1.0, fingers=40, rows=2)
