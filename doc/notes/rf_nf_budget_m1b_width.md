@@ -54,6 +54,8 @@ Each figure comes from `signoff sim signoff/noolin.toml BENCH --corner CORNER` (
 | ss_cold | 4.06 | | | |
 | ff_cold | 3.51 | 15.04 | -7.81 | 0.80 |
 
+The supply power at tt and the default code is 11.22 mW (power bench), against 10.29 mW before and the specification's 13 mW.
+
 Before the change ff_cold read 15.99 dB of gain and -8.13 dB of S11, so S11 keeps 0.8 dB of margin against the specification's -7 dB.
 
 ## Open
