@@ -1,5 +1,5 @@
 * default code, the trim search's pick at tt
-.param code=8
+.param code=10
 
 Vcode0 code0_drive 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 Vcode1 code1_drive 0 {vdd*(floor(code/2) - 2*floor(code/4))}

@@ -20,8 +20,9 @@ XMp a off b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .param unit_length=1.9u
 
 * REPLICA OF M1B
-* Twin of M1b, two 1.25 um fingers at 9 A/m. Its Vgs (0.54 V at tt) follows M1b's
-* threshold over corners.
+* Two 1.25 um fingers at M1b's length, 9 A/m. Its Vgs (0.54 V at tt) follows M1b's threshold
+* over corners. A twin of M1b's 1.0 um fingers lifted the window by about a code and read
+* 4.72 dB of NF at ss_hot against 4.69 dB, so the replica keeps the wider fingers.
 XMreplica replica replica vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 XRoffset t0 replica vss rppd w=1u l={offset_length}
 

@@ -35,4 +35,4 @@ The characterisation deck now measures the network at levels of s (15 levels of 
 The transistor figures are those of the curve runs above. The model figures with the charges come from the new characterisation deck on the same extraction, then the model's two-tone at each code. At tt the deck first ran with 17 levels in every sweep, and the figures in the table use the levels that the committed deck keeps. With the 17 levels of every sweep the model read 15.06 dBm at code 8. With only 11 levels of s it read 14.75 dBm, so the sweep of s keeps 13 levels inside its window.
 
 ## Cost
-The three sweeps hold 39 levels where the out sweep held 17, and each level takes six operating points on the extraction. The trim bench's figures at tt are in doc/model.md.
+The three sweeps hold 39 levels where the out sweep held 17, and each level takes six operating points on the extraction. The trim bench's figures at tt are in the description of the Verilog-A model, section "Agreement".
