@@ -25,7 +25,7 @@ XMR1 vb1 vb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2       ; gm/ID 15, 0.49 V at 
 * VB2 REPLICA
 * MR2 is one 4 um finger of M2 at Vsd = Vsg. It runs at 49 uA/um, so that M2 (96 um,
 * drain near 0 V) carries 6.1 mA.
-XMN3 vb2 ngate vss vss sg13_lv_nmos w=225u l=1u ng=50     ; gm/ID 18, 233 uA
+XMN3 vb2 ngate vss vss sg13_lv_nmos w=225u l=1u ng=50     ; gm/ID 18, 233 uA, Vds 0.23 V at ss_hot
 XMR2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       ; gm/ID 6, Vsg 0.71 V at tt
 
 * IDAC
