@@ -184,3 +184,38 @@ The first cut met every row on the schematic. Its review worked seven cases thro
      - medium
      - The gates follow the ports by real ratios. At 7.25 GHz their phase against the ports is under half a degree, and the network takes the rest, so the model stays exact at 7.25 GHz.
      - trim bench at ss_cold; test that the network and the devices add up to the measured admittance
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The core signed off extracted with row pd_improvement open at 4.63 dB. A reading of the records and notes found four faults, which changed the RF path, the model and the trim search. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - M1b's product lay 31 degrees off the opposite of the total product at code 0 (M1a 114 uV at 4 degrees and M2 193 uV at 109 degrees make about 197 uV at 75 degrees, M1b gave 89 uV at -74 degrees). That bounds the improvement near 2.9 dB at -35 dBm, and pd_improvement read 4.63 dB at tt.
+     - high
+     - Lo sets the phase of the swing at out, which M2's product follows, so it turns the total at code 0 without moving M1b's share. Lo is 6 nH with the narrower M1b of finding 30, and the search keeps the best of its code and the codes beside it. A phase section in M1b's gate feed cannot help, because the two sides of the total lie 31 degrees apart while M1b's share is the same on both.
+     - trim bench at tt (pd_gain_db); power sweep at -35 dBm; notes "Post-distortion and the output tank" and "Phase section in M1b's gate feed"
+   * - 30
+     - NF read 4.89 dB at ss_hot against 5.0 dB, over the 4.7 dB that the plan budgets, and every lever on the post-distortion costs NF. M1b at the window's top costs 0.42 of F - 1 at 8.5 GHz, half of it through the load that it puts on x.
+     - high
+     - M1b's share paid. M1b is two 1.0 um fingers instead of 1.25 um, MN3 raises M2's current from 5.1 to 6.1 mA, and Ls is 2.1 nH. Inductors, Ro or MN3 alone did not reach 4.7 dB.
+     - noise bench at every corner; note "Noise figure against the plan's budget"
+   * - 31
+     - The trim window ends at the slow, cold corner. The transistors' best code was 13 there and the search picked 14, and with about 1.4 codes of sigma a 3-sigma part needs a code above 15. The mismatch bench runs at tt only, so nothing showed it.
+     - medium
+     - A mismatch run at ss_cold with 30 fixed seeds is a recorded make target. A wider DAC step places the corners' peaks within codes 2 to 12 but not ss_cold's mismatch spread within MP4's headroom at 1.08 V, and its search deck hung under KLU at ss_cold, so the window was not moved. The slow corners' peaks are flat within 0.4 dB over codes 11 to 15. Open in signoff/pending.
+     - make iip3-sweep, make crossings and make mismatch-ss-cold (recorded); notes "Trim window at the slow, cold corner" and "Trim search hang under KLU at ss_cold"
+   * - 32
+     - The model read high where the cancellation is deep (2.03 dB at L2 of 1.15 nH), over model_agreement, so a deeper design on that model fails CI. The search also gave away up to 0.43 dB by ranking codes on the model alone.
+     - high
+     - The current that the model missed at 14.5 GHz lay at x, from charges that it held fixed (M1a's drain charge falls about 340 fF/V over the level of s). The model carries the charges at s, x, y and out from AC networks at levels of each port. M2's transadmittance is real to within 7 fF at 14.4 GHz, so no internal delay node was added. The search confirms its code's neighbours on the transistors and keeps the best.
+     - trim bench at every corner (model_error_db at the kept code); make crossings; tests of the charge fit and of the kept code; note "Charges of the core missing from the model"

@@ -14,7 +14,7 @@ We took each product at out over the tones at out (the product at 7.1 GHz over t
 | 9 nH | upper | 11.89 at -164.6 | 8.82 at 2.2 | 3.87 at -133.1 |
 
 - The two-tone's IIP3 is the weaker side's. At 12 nH code 8 leaves 40% more product on the lower side than on the upper, so the lower side sets the figure.
-- Lo sets the phase of the swing at out against the current into out, and M2's product follows that swing (note on the output-node distortion of the trim composition). At 9 nH the total at code 0 turns by 5 degrees on both sides and shrinks by 10% on the lower side, while M1b's share stays where it was. Code 8 then leaves the same product on both sides.
+- Lo sets the phase of the swing at out against the current into out, and M2's product follows that swing (note on output-node distortion missing from the trim composition). At 9 nH the total at code 0 turns by 5 degrees on both sides and shrinks by 10% on the lower side, while M1b's share stays where it was. Code 8 then leaves the same product on both sides.
 - The 31 degrees between the sides of the total stay. They bound what any single turn of M1b can cancel.
 
 ## Attempts
@@ -68,8 +68,8 @@ We also looked at what sets the 31 degrees between the sides. A 1 nF capacitor a
 
 A lower impedance at vb2 moves the best code at -35 dBm from 6 to 7 but does not raise the improvement, and with 30 pF the -20 dBm improvement falls to 5.66 dB (code 9). We kept vb2 as drawn.
 
-## Result
-Lo is 9 nH and the default code is 8. The trim bench on the extraction (search on the model, transistor two-tones at the search's code and its neighbours) read:
+## Result at Lo 9 nH
+With Lo at 9 nH and the default code 8 (circuit of commit c625207), the trim bench on the extraction (`signoff sim signoff/noolin.toml trim --corner CORNER`, search on the model, transistor two-tones at the search's code and its neighbours) read:
 
 | corner | search's code | kept code | transistors | model | model error | code 0 |
 |---|---|---|---|---|---|---|
@@ -78,4 +78,15 @@ Lo is 9 nH and the default code is 8. The trim bench on the extraction (search o
 | ss_cold | 13 | 13 | 10.04 dBm | 10.03 dBm | 0.01 dB | |
 | ff_cold | 7 | 8 | 15.96 dBm | 16.21 dBm | 0.25 dB | |
 
-pd_improvement reads 6.14 dB at tt. The best code at ss_hot is the window's top, and at ss_cold it lies one code above the 2 to 12 that we aim at (note on the trim window at the slow, cold corner).
+pd_improvement read 6.14 dB at tt. The best code at ss_hot is the window's top, and at ss_cold it lies one code above the 2 to 12 that we aim at (note on the trim window at the slow, cold corner). NF at ss_hot stayed at 4.89 dB.
+
+## Design kept
+NF then had to come down to the plan's 4.7 dB, and M1b's share paid (note on the noise figure against the plan's budget). M1b is two 1.0 um fingers, MN3 raises M2's current to about 6.1 mA, and Lo went down again, to 6 nH, which turned the sides back together after each narrowing of M1b. Ls is 2.1 nH. The default code is 10, the trim's pick at tt. The trim bench on the extraction of that design (circuit of commit f84e0b1) read:
+
+| corner | search's code | kept code | transistors | model | model error | code 0 |
+|---|---|---|---|---|---|---|
+| tt | 9 | 10 | 17.06 dBm | 15.99 dBm | 1.07 dB | 10.94 dBm |
+| ss_hot | 15 | 15 | 10.81 dBm | 10.75 dBm | 0.06 dB | |
+| ss_cold | 13 | 13 | 10.72 dBm | 10.45 dBm | 0.27 dB | |
+
+pd_improvement reads 6.11 dB at tt. The sign-off run's figures at every corner are in the datasheet.
