@@ -1,29 +1,29 @@
 # IIP3 against code at every signed-off corner
 
-Written by tools/iip3_sweep.py (`python3 tools/iip3_sweep.py --read-only`). Do not edit by hand.
+Written by tools/iip3_sweep.py (`make iip3-sweep`). Do not edit by hand.
 
-We read the runs that `make iip3-sweep` had left in build/sweep again with `python3 tools/iip3_sweep.py --read-only` on the working tree of commit 8009ccd, which differed from it in tools/iip3_sweep.py, tools/recorded_runs.toml, at 2026-12-24 06:45 UTC. Every figure comes from the extracted layout of noolin_core, by the trim bench with a transistor two-tone at every code after its search (`signoff sim tools/recorded_runs.toml curve --corner CORNER`, which runs `tools/trim.py --curve`).
+We ran `make iip3-sweep` on commit 2282f03, starting at 2026-12-24 17:02 UTC. Every figure comes from the extracted layout of noolin_core, by the trim bench with a transistor two-tone at every code after its search (`signoff sim tools/recorded_runs.toml curve --corner CORNER`, which runs `tools/trim.py --curve`).
 
 Each two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, and its IIP3 is the lower of the two third-order products' figures, referred to the available power of one tone. The model figure is the two-tone of the Verilog-A model with that code's parameters, which the search ranks the codes by. Code 0 turns M1b off. The figures at the code that the search picked are in bold. All figures are in dBm.
 
 | code | tt two-tone | tt model | ss_hot two-tone | ss_hot model | ss_cold two-tone | ss_cold model | ff_cold two-tone | ff_cold model |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 10.22 | 10.31 | 6.62 | 6.75 | 7.54 | 9.12 | 12.69 | 13.33 |
-| 1 | 9.13 | 9.88 | 7.38 | 7.96 | 6.10 | 6.27 | 10.44 | 11.27 |
-| 2 | 9.81 | 10.68 | 7.84 | 8.44 | 6.42 | 6.61 | 11.20 | 12.10 |
-| 3 | 10.56 | 11.59 | 8.30 | 8.97 | 6.77 | 7.00 | 12.04 | 13.01 |
-| 4 | 11.41 | 12.64 | 8.77 | 9.50 | 7.15 | 7.43 | 13.00 | 13.95 |
-| 5 | 12.37 | 13.88 | 9.24 | 10.03 | 7.57 | 7.86 | 14.09 | 14.80 |
-| 6 | 13.50 | 15.39 | 9.70 | 10.58 | 8.01 | 8.36 | 15.31 | 15.35 |
-| 7 | **14.85** | **15.41** | 10.14 | 11.09 | 8.50 | 8.89 | **16.53** | **15.40** |
-| 8 | 15.06 | 14.73 | 10.55 | 11.60 | 8.84 | 9.45 | 16.69 | 15.02 |
-| 9 | 14.57 | 14.04 | 10.93 | 12.02 | 9.13 | 10.01 | 15.21 | 14.07 |
-| 10 | 13.99 | 13.44 | **11.26** | **12.28** | 9.37 | 10.41 | 14.20 | 13.29 |
-| 11 | 13.44 | 12.94 | 11.53 | 12.09 | 9.54 | 10.70 | 13.45 | 12.75 |
-| 12 | 12.97 | 12.54 | 11.69 | 12.04 | 9.64 | 10.88 | 12.88 | 12.34 |
-| 13 | 12.59 | 12.23 | 11.64 | 11.84 | 9.67 | 10.80 | 12.43 | 12.00 |
-| 14 | 12.27 | 11.99 | 11.57 | 11.77 | **9.64** | **10.90** | 12.07 | 11.73 |
-| 15 | 12.01 | 11.80 | 11.48 | 11.70 | 9.55 | 10.85 | 11.78 | 11.53 |
-| picked by the search | 7 |  | 10 |  | 14 |  | 7 |  |
-| highest two-tone at | 8 |  | 12 |  | 13 |  | 8 |  |
-| two-tone given away by the pick (dB) | 0.21 |  | 0.43 |  | 0.03 |  | 0.16 |  |
+| 0 | 10.94 | 10.68 | 6.73 | 6.63 | 8.56 | 9.17 | 14.72 | 15.01 |
+| 1 | 9.18 | 9.04 | 7.02 | 6.98 | 6.68 | 6.40 | 10.74 | 10.80 |
+| 2 | 9.76 | 9.61 | 7.38 | 7.33 | 6.97 | 6.74 | 11.40 | 11.52 |
+| 3 | 10.39 | 10.24 | 7.74 | 7.68 | 7.30 | 7.09 | 12.13 | 12.29 |
+| 4 | 11.08 | 10.90 | 8.10 | 7.99 | 7.65 | 7.48 | 12.91 | 13.17 |
+| 5 | 11.84 | 11.63 | 8.45 | 8.38 | 8.03 | 7.87 | 13.75 | 14.16 |
+| 6 | 12.68 | 12.46 | 8.80 | 8.74 | 8.45 | 8.28 | 14.60 | 15.25 |
+| 7 | 13.61 | 13.37 | 9.13 | 9.08 | 8.89 | 8.71 | 15.34 | 16.34 |
+| 8 | 14.65 | 14.81 | 9.44 | 9.39 | 9.38 | 9.21 | **15.80** | **17.11** |
+| 9 | **15.81** | **16.22** | 9.73 | 9.68 | 9.91 | 9.66 | 15.65 | 15.86 |
+| 10 | 17.05 | 15.99 | 9.99 | 9.89 | 10.38 | 10.11 | 14.68 | 14.78 |
+| 11 | 16.00 | 15.31 | 10.22 | 10.17 | 10.57 | 10.30 | 13.94 | 14.00 |
+| 12 | 15.18 | 14.69 | 10.41 | 10.37 | 10.69 | 10.41 | 13.36 | 13.39 |
+| 13 | 14.55 | 14.17 | 10.58 | 10.57 | **10.72** | **10.45** | 12.91 | 12.93 |
+| 14 | 14.07 | 13.75 | 10.71 | 10.64 | 10.67 | 10.42 | 12.54 | 12.55 |
+| 15 | 13.69 | 13.39 | **10.81** | **10.75** | 10.57 | 10.35 | 12.25 | 12.24 |
+| picked by the search | 9 |  | 15 |  | 13 |  | 8 |  |
+| highest two-tone at | 10 |  | 15 |  | 13 |  | 8 |  |
+| two-tone given away by the pick (dB) | 1.24 |  | 0.00 |  | 0.00 |  | 0.00 |  |
