@@ -89,17 +89,17 @@ destroy all
 
 * NETWORK OVER THE LEVEL OF EACH PORT
 * The charges beyond the network's linear part come from the capacitance at each level.
+* Every AC run repeats a full operating point, so each level excites only s, x, y and out. The
+* input capacitor is linear, so rfin's column and the level at zero come from the default code's
+* network, and one DC sweep a block gives the port voltages at every level.
+
 * LEVEL OF S
-* Each level costs six operating points, so the sweeps hold only the levels that the fits use.
-foreach level -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0.0 0.015 0.03 0.045 0.06 0.075 0.09 0.105
+dc vls -0.105 0.105 0.015
+wrdata level_s_dc.txt v(rfin) v(s) v(x) v(y) v(out)
+destroy all
+alter @vtone1[acmag] = 0
+foreach level -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0.015 0.03 0.045 0.06 0.075 0.09 0.105
   alter vls dc = $level
-  op
-  wrdata level_s_{$level}_op.txt v(rfin) v(s) v(x) v(y) v(out)
-  destroy all
-  ac lin 1 7.25g 7.25g
-  wrdata level_s_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
-  destroy all
-  alter @vtone1[acmag] = 0
   foreach port s x y o
     alter @iport_{$port}[acmag] = 1
     ac lin 1 7.25g 7.25g
@@ -107,21 +107,18 @@ foreach level -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0.0 0.015 0.03 0.045
     alter @iport_{$port}[acmag] = 0
     destroy all
   end
-  alter @vtone1[acmag] = 1
 end
+alter @vtone1[acmag] = 1
 alter vls dc = 0
 
 * LEVEL OF X AND Y
+dc vld -0.4 0.4 0.025
+wrdata level_d_dc.txt v(rfin) v(s) v(x) v(y) v(out)
+destroy all
+alter @vtone1[acmag] = 0
 * Closer near the operating point, where y swings a tenth of a volt
-foreach level -0.4 -0.2 -0.1 -0.075 -0.05 -0.025 0.0 0.025 0.05 0.075 0.1 0.2 0.4
+foreach level -0.4 -0.2 -0.1 -0.075 -0.05 -0.025 0.025 0.05 0.075 0.1 0.2 0.4
   alter vld dc = $level
-  op
-  wrdata level_d_{$level}_op.txt v(rfin) v(s) v(x) v(y) v(out)
-  destroy all
-  ac lin 1 7.25g 7.25g
-  wrdata level_d_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
-  destroy all
-  alter @vtone1[acmag] = 0
   foreach port s x y o
     alter @iport_{$port}[acmag] = 1
     ac lin 1 7.25g 7.25g
@@ -129,20 +126,17 @@ foreach level -0.4 -0.2 -0.1 -0.075 -0.05 -0.025 0.0 0.025 0.05 0.075 0.1 0.2 0.
     alter @iport_{$port}[acmag] = 0
     destroy all
   end
-  alter @vtone1[acmag] = 1
 end
+alter @vtone1[acmag] = 1
 alter vld dc = 0
 
 * LEVEL OF OUT
-foreach level -0.8 -0.6 -0.4 -0.2 -0.1 0.0 0.1 0.2 0.4 0.6 0.8
+dc vlo -0.8 0.8 0.1
+wrdata level_o_dc.txt v(rfin) v(s) v(x) v(y) v(out)
+destroy all
+alter @vtone1[acmag] = 0
+foreach level -0.8 -0.6 -0.4 -0.2 -0.1 0.1 0.2 0.4 0.6 0.8
   alter vlo dc = $level
-  op
-  wrdata level_o_{$level}_op.txt v(rfin) v(s) v(x) v(y) v(out)
-  destroy all
-  ac lin 1 7.25g 7.25g
-  wrdata level_o_{$level}_tone.txt v(rfin) v(s) v(x) v(y) v(out) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
-  destroy all
-  alter @vtone1[acmag] = 0
   foreach port s x y o
     alter @iport_{$port}[acmag] = 1
     ac lin 1 7.25g 7.25g
@@ -150,8 +144,8 @@ foreach level -0.8 -0.6 -0.4 -0.2 -0.1 0.0 0.1 0.2 0.4 0.6 0.8
     alter @iport_{$port}[acmag] = 0
     destroy all
   end
-  alter @vtone1[acmag] = 1
 end
+alter @vtone1[acmag] = 1
 alter vlo dc = 0
 
 echo characterisation done

@@ -328,8 +328,100 @@ def test_missing_or_short_level_sweep_fails(tmp_path):
     del levels["d"]
     with pytest.raises(trim.TrimError, match="sweep d"):
         trim.port_charges(op, SWINGS, levels)
-    with pytest.raises(trim.TrimError, match="levels"):
-        trim.level_capacitances(tmp_path, "s")
+    with pytest.raises(trim.TrimError, match="was not written"):
+        trim.level_capacitances(tmp_path, "s", bare_network())
+
+
+def test_four_excitations_give_the_network_with_the_input_column_kept():
+    admittance, _, voltages = known_network()
+    reference = admittance.copy()
+    reference[:, 1:] *= 1.3
+    driven = voltages[:, 1:]
+    found = trim.solve_columns(driven, admittance @ driven, reference, trim.LEVEL_EXCITATIONS)
+    assert np.allclose(found, admittance, rtol=1e-9, atol=1e-15)
+    assert not np.allclose(found, admittance.T)
+    # A wrong input column moves the others, so the kept column must be the circuit's own
+    shifted = reference.copy()
+    shifted[:, 0] *= 2
+    assert not np.allclose(trim.solve_columns(driven, admittance @ driven, shifted, trim.LEVEL_EXCITATIONS),
+                           admittance, rtol=1e-3)
+
+
+def test_repeated_or_short_excitations_fail():
+    admittance, _, voltages = known_network()
+    driven = voltages[:, 1:].copy()
+    driven[:, 2] = driven[:, 1]
+    with pytest.raises(trim.TrimError, match="do not determine"):
+        trim.solve_columns(driven, admittance @ driven, admittance, trim.LEVEL_EXCITATIONS)
+    with pytest.raises(trim.TrimError, match="shape"):
+        trim.solve_columns(voltages[:, 1:4], admittance @ voltages[:, 1:4], admittance, trim.LEVEL_EXCITATIONS)
+
+
+def write_level_sweep(folder, sweep, levels, capacitance, skip=()):
+    """DC sweep and excitation files of one level sweep, with capacitance(level) as the core's."""
+    admittance, _, voltages = known_network(7)
+    nodes = np.array([0.0, 0.003, 1.19, 1.194, 0.03])
+    write_columns(folder / f"level_{sweep}_dc.txt", ["v-sweep", *trim.NODES],
+                  [[level, *(nodes + level)] for level in levels])
+    names = ["frequency"]
+    for name in (*trim.NODES, *trim.SENSES):
+        names += [name, name]
+    for level in levels:
+        if abs(level) < 1e-9 or level in skip:
+            continue
+        network = admittance + 1j * OMEGA * capacitance(level)
+        for index, port in enumerate(trim.LEVEL_EXCITATIONS, start=1):
+            row = [trim.FREQUENCY]
+            for value in (*voltages[:, index], *(network @ voltages[:, index])):
+                row += [value.real, value.imag]
+            write_columns(folder / f"level_{sweep}_{level:g}_{port}.txt", names, [row])
+    reference = bare_network()
+    reference.admittance[:] = admittance + 1j * OMEGA * capacitance(0.0)
+    return reference, nodes
+
+
+def test_level_files_give_the_capacitance_at_each_level(tmp_path):
+    s, x = trim.PORTS.index("s"), trim.PORTS.index("x")
+
+    def capacitance(level):
+        table = np.eye(5) * 70e-15
+        table[x, s] += -340e-15 * level
+        table[s, s] += 28e-15 * level ** 2
+        return table
+
+    levels = np.round(np.arange(-0.105, 0.106, 0.015), 3)
+    reference, nodes = write_level_sweep(tmp_path, "s", levels, capacitance)
+    voltages, capacitances = trim.level_capacitances(tmp_path, "s", reference)
+    assert voltages.shape == (15, 5) and capacitances.shape == (15, 5, 5)
+    assert np.allclose(voltages[:, s], nodes[s] + levels)
+    change = capacitances - capacitances[7]
+    assert np.allclose(change[:, x, s], -340e-15 * levels, atol=1e-19)
+    assert np.allclose(change[:, s, s], 28e-15 * levels ** 2, atol=1e-19)
+    assert np.allclose(change[:, s, x], 0, atol=1e-19)
+    assert capacitances[0, x, s] > capacitances[-1, x, s]
+
+
+def test_level_without_its_dc_point_or_without_zero_fails(tmp_path):
+    constant = lambda level: np.eye(5) * 70e-15
+    levels = np.round(np.arange(-0.105, 0.106, 0.015), 3)
+    reference, _ = write_level_sweep(tmp_path, "s", levels, constant)
+    write_level_sweep(tmp_path, "s", [level for level in levels if level != 0.09], constant)
+    with pytest.raises(trim.TrimError, match="no point in its DC sweep"):
+        trim.level_capacitances(tmp_path, "s", reference)
+    other = tmp_path / "other"
+    other.mkdir()
+    write_level_sweep(other, "s", [level for level in levels if abs(level) > 1e-9], constant)
+    with pytest.raises(trim.TrimError, match="level zero"):
+        trim.level_capacitances(other, "s", reference)
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    write_level_sweep(garbled, "s", levels, constant)
+    (garbled / "level_s_0.06_y.txt").write_text("frequency v(s)\n7.25e9 garbled\n")
+    with pytest.raises(trim.TrimError, match="unreadable"):
+        trim.level_capacitances(garbled, "s", reference)
+    (garbled / "level_s_0.06_y.txt").unlink()
+    with pytest.raises(trim.TrimError, match="was not written"):
+        trim.level_capacitances(garbled, "s", reference)
 
 
 def test_slope_against_its_sign_fails(tmp_path):

@@ -64,6 +64,9 @@ NODES = ("v(rfin)", "v(s)", "v(x)", "v(y)", "v(out)")
 SENSES = ("i(vsense_r)", "i(vsense_s)", "i(vsense_x)", "i(vsense_y)", "i(vsense_o)")
 GATES = {"a": "v(xcore.vb1)", "b": "v(xcore.xpd_gate)", "m": "v(xcore.vb2)"}
 EXCITATIONS = ("tone", "s", "x", "y", "o")
+LEVEL_EXCITATIONS = ("s", "x", "y", "o")
+# The DC sweep's levels drift from their nominal values by rounding only
+LEVEL_MATCH = 1e-6
 CELLS = ("circuits/inductor.sp", "circuits/inductors.sp", "benches/mixer_load.sp", "benches/code.sp")
 
 
@@ -220,19 +223,78 @@ def swings(network, amplitude):
             for label, values in drive.items()}
 
 
-def level_capacitances(folder, sweep):
-    """Port voltages and the core's capacitance matrix at each level of one sweep."""
-    voltages, capacitances = [], []
-    for path in sorted(folder.glob(f"level_{sweep}_*_op.txt")):
-        stem = path.name[:-len("_op.txt")]
-        _, columns = read_columns(path)
-        voltages.append([value[0] for value in pick(columns, NODES, path)])
-        excitation, currents, _, frequency = excitation_tables(folder, stem, gate_names=False)[0]
-        network = solve_network(excitation, currents, {}, frequency)
-        capacitances.append(network.admittance.imag / (2 * math.pi * frequency))
+def solve_columns(voltages, currents, reference, unknown):
+    """Admittance whose columns `unknown` come from as many excitations, the rest kept from `reference`."""
+    voltages = np.asarray(voltages, dtype=complex)
+    currents = np.asarray(currents, dtype=complex)
+    unknown = [PORTS.index(port) for port in unknown]
+    known = [index for index in range(5) if index not in unknown]
+    if voltages.shape != (5, len(unknown)) or currents.shape != voltages.shape:
+        raise TrimError(f"excitations give tables of shape {voltages.shape} and {currents.shape}, "
+                        f"expected 5 x {len(unknown)}")
+    driven = voltages[unknown, :]
+    condition = np.linalg.cond(driven)
+    if not np.isfinite(condition) or condition > 1e9:
+        raise TrimError(f"the excitations do not determine the network (condition {condition:.3g})")
+    admittance = np.array(reference, dtype=complex)
+    admittance[:, unknown] = (currents - admittance[:, known] @ voltages[known, :]) @ np.linalg.inv(driven)
+    return admittance
+
+
+def level_capacitances(folder, sweep, reference):
+    """Port voltages and the core's capacitance matrix at each level of one sweep.
+
+    The level at zero is the default code's network itself, and every other level takes
+    rfin's column from it.
+    """
+    levels, table = sweep_levels(folder / f"level_{sweep}_dc.txt")
+    written = {}
+    for path in folder.glob(f"level_{sweep}_*_s.txt"):
+        text = path.name[len(f"level_{sweep}_"):-len("_s.txt")]
+        try:
+            written[float(text)] = text
+        except ValueError:
+            raise TrimError(f"{path.name}: unreadable level") from None
+    voltages, capacitances, used = [], [], set()
+    for index, level in enumerate(levels):
+        if abs(level) < LEVEL_MATCH:
+            network = reference
+        else:
+            matches = [text for value, text in written.items() if abs(value - level) < LEVEL_MATCH]
+            if not matches:
+                continue
+            used.add(matches[0])
+            stem = f"level_{sweep}_{matches[0]}"
+            voltage, current = [], []
+            for port in LEVEL_EXCITATIONS:
+                path = folder / f"{stem}_{port}.txt"
+                scale, columns = read_columns(path)
+                if scale.size != 1 or abs(scale[0] - reference.frequency) > 1e-6 * reference.frequency:
+                    raise TrimError(f"{path}: not one point at {reference.frequency:.4g} Hz")
+                voltage.append([value[0] for value in pick(columns, NODES, path)])
+                current.append([value[0] for value in pick(columns, SENSES, path)])
+            admittance = solve_columns(np.array(voltage).T, np.array(current).T, reference.admittance,
+                                       LEVEL_EXCITATIONS)
+            network = Network(reference.frequency, admittance, {}, None, {})
+        voltages.append(table[index])
+        capacitances.append(network.admittance.imag / (2 * math.pi * network.frequency))
+    unmatched = sorted(set(written.values()) - used)
+    if unmatched:
+        raise TrimError(f"levels {', '.join(unmatched)} of sweep {sweep} have no point in its DC sweep")
     if len(voltages) < 10:
         raise TrimError(f"{len(voltages)} levels of sweep {sweep} were written, expected at least 10")
     return np.array(voltages), np.array(capacitances)
+
+
+def sweep_levels(path):
+    """Levels of one DC sweep and the port voltages at each; the sweep must hold zero."""
+    levels, columns = read_columns(path)
+    table = np.column_stack(pick(columns, NODES, path))
+    if np.iscomplexobj(table):
+        raise TrimError(f"{path}: a DC sweep column is complex")
+    if not np.any(np.abs(levels) < LEVEL_MATCH):
+        raise TrimError(f"{path}: no point at level zero")
+    return levels, table
 
 
 def port_charges(op, swing, levels):
@@ -530,9 +592,10 @@ def source_amplitude(pin_dbm=PIN_DBM):
 def model_parameters(folder, note):
     """Operating points and model parameters of every code from the characterisation's files."""
     amplitude = source_amplitude()
+    reference = network_at(folder, default_code())
     sweeps = {"m1a": sweep(folder / "m1a.txt", ["v(s)", "v(x)", GATES["a"], "i(vsense_s)"]),
               "m2": sweep(folder / "m2.txt", ["v(y)", "v(out)", GATES["m"], "i(vsense_y)"]),
-              "levels": {sweep: level_capacitances(folder, sweep) for sweep in LEVEL_SWEEPS}}
+              "levels": {sweep: level_capacitances(folder, sweep, reference) for sweep in LEVEL_SWEEPS}}
     table, operating = {}, {}
     note("code  |c1|  c1 (deg)  |gb/x|  M1a g3 (A/V3)  M1b g1 (S)  M1b g3 (A/V3)  M2 drain g3 (A/V3)  "
          "out q3 (F/V2)")
