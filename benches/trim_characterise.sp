@@ -117,7 +117,7 @@ wrdata level_d_dc.txt v(rfin) v(s) v(x) v(y) v(out)
 destroy all
 alter @vtone1[acmag] = 0
 * Closer near the operating point, where y swings a tenth of a volt
-foreach level -0.4 -0.2 -0.1 -0.075 -0.05 -0.025 0.025 0.05 0.075 0.1 0.2 0.4
+foreach level -0.4 -0.2 -0.1 -0.05 -0.025 0.025 0.05 0.1 0.2 0.4
   alter vld dc = $level
   foreach port s x y o
     alter @iport_{$port}[acmag] = 1
