@@ -6,6 +6,7 @@ Noolin trim search, characterisation of the core at every code
 .control
 set wr_singlescale
 set wr_vecnames
+option keepopinfo
 
 * Every analysis otherwise keeps all 5,500 vectors of the extraction, and each let and
 * wrdata then searches them by name.
@@ -38,8 +39,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = $supply*(floor(code_value/8) - 2*floor(code_value/16))
   alter vcode3 dc = $&level
 
-  * OPERATING POINT
-  op
+  * OPERATING POINT AND LINEAR NETWORK FROM THE SOURCE
+  * keepopinfo leaves the AC run's operating point in the plot before it, so the code needs no
+  * operating point of its own. ngspice drops the end point of a two-point sweep, so three points
+  * give 0.1, 7.25 and 14.4 GHz.
+  ac lin 3 0.1g 14.4g
+  wrdata ac_{$code}_tone.txt v(rfin) v(s) v(x) v(y) v(out) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
+  setplot previous
   wrdata op_{$code}.txt v(rfin) v(s) v(x) v(y) v(out) v(vpd) v(ld_return) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o) i(vsense_dd)
   let level = v(vpd) - v(ld_return)
   set force = "$&level"
@@ -55,11 +61,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vforce dc = 0
   destroy all
 
-  * LINEAR NETWORK, one excitation at a time
-  * ngspice drops the end point of a two-point sweep, so three points give 0.1, 7.25 and 14.4 GHz.
-  ac lin 3 0.1g 14.4g
-  wrdata ac_{$code}_tone.txt v(rfin) v(s) v(x) v(y) v(out) v(xcore.vb1) v(xcore.xpd_gate) v(xcore.vb2) i(vsense_r) i(vsense_s) i(vsense_x) i(vsense_y) i(vsense_o)
-  destroy all
+  * LINEAR NETWORK, one injection port at a time
   alter @vtone1[acmag] = 0
   foreach port s x y o
     alter @iport_{$port}[acmag] = 1

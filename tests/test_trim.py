@@ -146,6 +146,32 @@ def test_short_sweep_fails(tmp_path):
         trim.sweep(path, ["v(s)"])
 
 
+def operating_names():
+    return [*trim.NODES, *trim.SENSES, *trim.GATES.values(), "i(vsense_dd)"]
+
+
+def test_operating_point_reads_its_columns(tmp_path):
+    path = tmp_path / "op_4.txt"
+    values = [0.0, 0.003, 1.19, 1.194, 0.03, 0.0, -2.9e-3, 3.1e-3, 5.1e-3, -5.0e-3, 0.49, 0.74, 0.41, 3.3e-4]
+    write_columns(path, ["rfin", *operating_names()], [[0.0, *values]])
+    op = trim.operating_point(path)
+    assert list(op.nodes) == values[:5] and op.currents[3] == 5.1e-3
+    assert op.gates == {"a": 0.49, "b": 0.74, "m": 0.41} and op.supply_current == 3.3e-4
+
+
+def test_operating_point_from_an_ac_plot_fails(tmp_path):
+    names = ["frequency"]
+    for name in operating_names():
+        names += [name, name]
+    path = tmp_path / "op_4.txt"
+    write_columns(path, names, [[frequency] + [0.1, 0.2] * len(operating_names()) for frequency in (1e8, 7.25e9)])
+    with pytest.raises(trim.TrimError, match="not one operating point"):
+        trim.operating_point(path)
+    write_columns(path, ["rfin", *operating_names()], [[0.0] + [0.1] * 14, [0.0] + [0.2] * 14])
+    with pytest.raises(trim.TrimError, match="not one operating point"):
+        trim.operating_point(path)
+
+
 # NETWORK
 def test_network_from_five_excitations_is_exact():
     admittance, transfer, voltages = known_network()

@@ -139,6 +139,11 @@ class OperatingPoint:
 
 def operating_point(path):
     _, columns = read_columns(path)
+    # The deck writes the operating point from the plot before an AC run's, so an AC plot
+    # written in its place shows as complex or as several rows.
+    found = pick(columns, (*NODES, *SENSES, *GATES.values(), "i(vsense_dd)"), path)
+    if any(np.iscomplexobj(column) or column.size != 1 for column in found):
+        raise TrimError(f"{path}: not one operating point")
     nodes = np.array([value[0] for value in pick(columns, NODES, path)])
     currents = np.array([value[0] for value in pick(columns, SENSES, path)])
     gates = {label: pick(columns, [name], path)[0][0] for label, name in GATES.items()}
