@@ -30,12 +30,12 @@ The search characterises the extracted core at each code in one deck (benches/tr
 
 | parameters | from |
 |---|---|
-| v0, i0, idd | operating point, currents at the zero-volt sense sources in each signal pin |
+| v0, i0, idd | operating point of each code's source AC run, currents at the zero-volt sense sources in each signal pin |
 | a, m | DC grids of M1a (source at Ls's return, drain at Ld's return) and M2 (y and out), least squares over 1.2 times the two-tone swing |
 | b | M1b's gate and drain swept together through the forced vpd, the current at x less the current at s |
 | k | AC runs at 7.25 GHz with five excitations (the source, then current into s, x, y and out), gate voltages against port voltages |
 | g, c | the same runs, the core's admittance at its pins less what the polynomials' linear terms add, split into real part and imaginary part over omega |
-| h_kj_n | the core's capacitance from port j to port k at levels of j, fitted to third order over j's window and integrated, less its linear part. One sweep moves s (15 levels of Ls's return), one moves x and y together (13 levels of Ld's return) and one moves out (11 levels of Lo's return), each at the default code with an AC network at every level |
+| h_kj_n | the core's capacitance from port j to port k at levels of j, fitted to third order over j's window and integrated, less its linear part. One sweep moves s (15 levels of Ls's return), one moves x and y together (11 levels of Ld's return) and one moves out (11 levels of Lo's return), each at the default code. A DC sweep gives the port voltages at the levels. Each level runs the four injection ports and keeps rfin's column, that of the linear input capacitor, from the default code's network, which is also the level at zero |
 | h_k_sx, h_k_yo | the slope of the capacitance from x to k over the level of s, and from y to k over the level of out |
 | noise_v | the transistors' input noise at 7.25 GHz at the picked code, less the mixer load's |
 | window_u to window_o | the half width of each fit, 1.2 times the two-tone's peak or at least 0.1 V (0.13 V for M1b). The charges use the windows of the port voltages (window_s, window_x, window_y and window_o) |
@@ -63,4 +63,4 @@ The charges at s, x, y and out closed most of that gap (note on the charges of t
 
 With L2 at 1.15 nH the model is within 0.64 dB of the transistors at every code at tt and within 0.32 dB at ss_cold, and it peaks at the transistors' best code at both corners. With L2 at 1.1 nH at tt it reads 0.27 dB low at its pick (code 7) and 0.65 dB low at code 8, where the transistors peak, and the confirmation keeps code 8. Against the recorded IIP3 sweep (doc/runs/iip3_sweep.md) it is within 0.65 dB at every code at tt. At ss_cold it reads 0.07 dB low at its pick (code 12) and 0.20 dB low at code 13, where the transistors peak, and it is within 0.39 dB of the sweep at every code (code 0). At ss_hot it is within 0.39 dB of the sweep at every code. At ff_cold it reads 1.03 dB high at its pick (code 7, 17.56 against 16.53 dBm) and within 0.53 dB at every other code, so the confirmation there keeps code 8 and gives nothing away against the sweep. The model's miss at code 7 there is still open. We have not run the crossings with the charges.
 
-The trim bench at tt took 297 s of wall time with two decks of transistor two-tones side by side, against about 4 minutes before, and 458 s of ngspice CPU, of which the four transistor two-tones took 346 s. The search took 112 s of ngspice CPU at tt and 115 s at ss_cold against about 77 s and 80 s before, as the three sweeps of levels hold 39 levels where the out sweep held 17. The trim bench at ss_cold took 285 s of wall time.
+The trim bench at tt took 297 s of wall time with two decks of transistor two-tones side by side, against about 4 minutes before, and 458 s of ngspice CPU, of which the four transistor two-tones took 346 s. The search took 112 s of ngspice CPU at tt and 115 s at ss_cold against about 77 s and 80 s before, as the three sweeps of levels hold 39 levels where the out sweep held 17. The trim bench at ss_cold took 285 s of wall time. The deck now runs fewer operating points at the levels and none of its own at each code, which cut the search's CPU by 27 % at tt and 23 % at ss_cold in runs side by side with the deck before (about 79 s and 108 s against the 108.6 s and 141.0 s of the bench before, on a shared machine) and moved the model's IIP3 by at most 0.002 dB at tt and 0.003 dB at ss_cold at any code (note on the run time of the trim search with the charges).
