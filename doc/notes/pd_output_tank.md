@@ -90,3 +90,5 @@ NF then had to come down to the plan's 4.7 dB, and M1b's share paid (note on the
 | ss_cold | 13 | 13 | 10.72 dBm | 10.45 dBm | 0.27 dB | |
 
 pd_improvement reads 6.11 dB at tt. The sign-off run's figures at every corner are in the datasheet.
+
+With -35 dBm tones the same two-tone deck (one code a run, on the extraction of the same circuit) reads 12.44 dBm at code 0 and 15.39, 16.64, 15.71 and 14.58 dBm at codes 6 to 9. The best code there is 7, 4.21 dB over code 0, against 5.00 dB with the wider M1b and Lo at 9 nH. The narrower M1b paid for the noise figure with part of the small-tone improvement, and the -20 dBm pick now lies three codes above the third-order null. This stays in signoff/pending.
