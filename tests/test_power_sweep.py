@@ -202,3 +202,15 @@ def test_report_states_the_compression_point_or_its_absence():
     flat = readings([(-20, 17.0), (-10, 16.9), (-5, 16.6)])
     text = power_sweep.report(two, flat, None, (6, 0), "make power-sweep", "commit abc1234", "now")
     assert "lies above -5 dBm and is not measured" in text
+
+
+def test_report_names_a_trimmed_code_apart_from_the_default(monkeypatch):
+    monkeypatch.setattr(power_sweep.trim, "default_code", lambda: 10)
+    assert power_sweep.trimmed_words(10) == "The default code is 10"
+    assert power_sweep.trimmed_words(7) == "The trimmed code of this run is 7, where the default code is 10"
+    two = {7: [power_sweep.TwoTone(-20.0, (-3.0, -3.1), (-70.0, -72.0), 14.5)],
+           0: [power_sweep.TwoTone(-20.0, (-3.5, -3.4), (-60.0, -61.0), 8.0)]}
+    one = readings([(-20, 17.0), (-10, 16.5), (-5, 15.0)])
+    text = power_sweep.report(two, one, None, (7, 0), "make power-sweep", "commit abc1234", "now")
+    assert "The trimmed code of this run is 7, where the default code is 10, and code 0 turns M1b off." in text
+    assert "The default code is 7" not in text

@@ -224,6 +224,14 @@ def simulate(job):
 
 
 # DOCUMENT
+def trimmed_words(code):
+    """Names the run's trimmed code, which --code may set apart from the default code."""
+    default = trim.default_code()
+    if code == default:
+        return f"The default code is {code}"
+    return f"The trimmed code of this run is {code}, where the default code is {default}"
+
+
 def level(value):
     return f"{value:.2f}"
 
@@ -244,7 +252,7 @@ def report(two_tone, one_tone, compression, codes, command, tree, started):
         "and are read over exactly 10 ns after 2 ns of settling. The fundamental is the weaker tone and the "
         "third-order product the stronger of the products at 7.1 and 7.4 GHz. IIP3 is the lower of the two "
         "sides' figures, as in the trim bench. The single tone lies at 7.25 GHz and is read over 8 ns after "
-        f"2 ns. The default code is {default}, and code {off} turns M1b off.",
+        f"2 ns. {trimmed_words(default)}, and code {off} turns M1b off.",
         "",
         "## Two tones",
         "",
