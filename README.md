@@ -44,9 +44,9 @@ The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner 
 
 The stretch rows read NF of 4.89 dB against 4.0 dB (missed) and IIP3 of 9.64 dBm against 2 dBm (met). The project's own row on the model's improvement over code 0 reads 5.10 dB at tt against its 2 dB. The sign-off of noolin ends in SIGNOFF OPEN, and that of noolin_core in SIGNOFF PASS. Every item that does not pass, and every case of the recorded runs that misses a row, stands in signoff/pending with its reason.
 
-The improvement over code 0 printed 6.8 dB until the two-tone left the corner's gear integration, which read code 0 4.4 dB low on the extraction (note on the integration method of the two-tone). With the trapezoidal rule and L2 retuned to 1.1 nH it reads 4.63 dB, after three recorded attempts (note on the post-distortion improvement after the integration fix).
+The improvement over code 0 read 4.63 dB in the sign-off run of commit f6340ef. The output tank sets the phase of M2's product against M1b's, so Lo now turns the total product at code 0 until M1b cancels it on both sides of the two-tone (note on post-distortion and the output tank). M1b is narrower and M2's current higher, so that NF keeps the plan's 4.7 dB at every corner (note on the noise figure against the plan's budget), and the trim confirms the codes beside the model's pick on the transistors.
 
-Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; gain, S11 and NF against frequency; and the output levels against input power.
+Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; the mismatch run at ss_cold; gain, S11 and NF against frequency; and the output levels against input power, at the default code and at the best code for -35 dBm tones.
 
 ## Planted faults
 
@@ -69,6 +69,7 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/runs/crossings.md |
 | `make frequency` | gain, S11 and NF against frequency at every corner's picked code, written to doc/runs/frequency.md |
 | `make power-sweep` | two-tone and single-tone output levels against input power at tt, written to doc/runs/power_sweep.md |
+| `make mismatch-ss-cold` | the mismatch bench's 30 fixed seeds at ss_cold on the model, written to doc/runs/mismatch_ss_cold.md |
 | `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
 `.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The sign-off run of commit f6340ef took 15 minutes of wall time on 8 cores for noolin and 5.5 minutes for noolin_core.
