@@ -21,28 +21,28 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit f6340ef on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. Where a row holds at every corner, the worst corner is given.
+The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit 127244f (`.ci/run` on a clean clone) on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. Where a row holds at every corner, the worst corner is given.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| gain, 6.0 to 8.5 GHz, every code | 12 dB or more | 15.99 dB (16.38 dB at tt) | ff_cold | extracted |
-| S11, 6.0 to 8.5 GHz, every code | -7 dB or less | -8.13 dB (-9.08 dB at tt) | ff_cold | extracted |
-| Rollett k, 0.5 to 20 GHz | above 1 | 14.5 (16.2 at tt) | ff_cold | extracted |
-| abs(Delta), 0.5 to 20 GHz | below 1 | 0.689 (0.676 at tt) | ss_cold | extracted |
-| NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.89 dB (4.14 dB at tt) | ss_hot | extracted |
-| IIP3 after trim, transistor two-tone | -4 dBm or more | 9.64 dBm (14.85 dBm at tt) | ss_cold | extracted |
-| improvement over code 0 | 5 dB or more | 4.63 dB, open (code 0 reads 10.22 dBm) | tt | extracted |
-| model agreement at the picked code | 1.5 dB or less | 1.26 dB (0.56 dB at tt) | ss_cold | model against extracted |
-| trim code picked | | 7 at tt, 10 at ss_hot, 14 at ss_cold, 7 at ff_cold | | model |
-| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 14.43 dBm lowest (sample 8) | tt | model |
-| the same at the default code 7, before trim | printed | 13.52 dBm lowest (sample 21) | tt | model |
-| supply power, default code | 13 mW or less | 10.29 mW | tt | extracted |
-| tone gain after a cold start | 12 dB or more | 17.33 dB (17.65 dB at tt) | ff_cold | extracted |
-| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.33 dB | ff_cold | extracted |
-| supply current 10 us after the ramp | 1 mA or more | 5.09 mA (8.57 mA at tt) | ss_cold | extracted |
+| gain, 6.0 to 8.5 GHz, every code | 12 dB or more | 15.04 dB (15.33 dB at tt) | ff_cold | extracted |
+| S11, 6.0 to 8.5 GHz, every code | -7 dB or less | -7.81 dB (-8.68 dB at tt) | ff_cold | extracted |
+| Rollett k, 0.5 to 20 GHz | above 1 | 14.2 (16.0 at tt) | ff_cold | extracted |
+| abs(Delta), 0.5 to 20 GHz | below 1 | 0.810 (0.805 at tt) | ss_cold | extracted |
+| NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.69 dB (3.99 dB at tt) | ss_hot | extracted |
+| IIP3 after trim, transistor two-tone | -4 dBm or more | 10.72 dBm (17.05 dBm at tt) | ss_cold | extracted |
+| improvement over code 0 | 5 dB or more | 6.11 dB (code 0 reads 10.94 dBm) | tt | extracted |
+| model agreement at the trimmed code | 1.5 dB or less | 1.32 dB (1.07 dB at tt) | ff_cold | model against extracted |
+| trim code kept | | 10 at tt, 15 at ss_hot, 13 at ss_cold, 8 at ff_cold | | model, confirmed on transistors |
+| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.73 dBm lowest (sample 23) | tt | model |
+| the same at the default code 10, before trim | printed | 14.46 dBm lowest (sample 28) | tt | model |
+| supply power, default code | 13 mW or less | 11.27 mW | tt | extracted |
+| tone gain after a cold start | 12 dB or more | 17.28 dB (17.70 dB at tt) | ff_cold | extracted |
+| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.28 dB | ff_cold | extracted |
+| supply current 10 us after the ramp | 1 mA or more | 5.56 mA (9.39 mA at tt) | ss_cold | extracted |
 | settling after the ramp | 10 us or less | 0.20 us (0.11 us at tt) | ss_cold | extracted |
 
-The stretch rows read NF of 4.89 dB against 4.0 dB (missed) and IIP3 of 9.64 dBm against 2 dBm (met). The project's own row on the model's improvement over code 0 reads 5.10 dB at tt against its 2 dB. The sign-off of noolin ends in SIGNOFF OPEN, and that of noolin_core in SIGNOFF PASS. Every item that does not pass, and every case of the recorded runs that misses a row, stands in signoff/pending with its reason.
+The stretch rows read NF of 4.69 dB against 4.0 dB (missed) and IIP3 of 10.72 dBm against 2 dBm (met). The project's own row on the model's improvement over code 0 reads 5.30 dB at tt against its 2 dB. The sign-off of noolin ends in SIGNOFF OPEN, with only the start-up fault open, and that of noolin_core in SIGNOFF PASS. Every item that does not pass, and every case of the recorded runs that misses a row or an aim of the plan, stands in signoff/pending with its reason.
 
 The improvement over code 0 read 4.63 dB in the sign-off run of commit f6340ef. The output tank sets the phase of M2's product against M1b's, so Lo now turns the total product at code 0 until M1b cancels it on both sides of the two-tone (note on post-distortion and the output tank). M1b is narrower and M2's current higher, so that NF keeps the plan's 4.7 dB at every corner (note on the noise figure against the plan's budget), and the trim confirms the codes beside the model's pick on the transistors.
 
@@ -72,7 +72,7 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 | `make mismatch-ss-cold` | the mismatch bench's 30 fixed seeds at ss_cold on the model, written to doc/runs/mismatch_ss_cold.md |
 | `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The sign-off run of commit f6340ef took 15 minutes of wall time on 8 cores for noolin and 5.5 minutes for noolin_core.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of `.ci/run` on commit 127244f took 23.5 minutes of wall time on 8 cores (the noolin rows 15 minutes, its faults 2.5 minutes, noolin_core 5 minutes), with a recorded run on two of the cores for part of it.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, OpenVAF for the model, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 

@@ -2,7 +2,7 @@
 
 Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor (M1b) at the drain of the input device post-distorts the stage, and a 4-bit code sets M1b's gate so that each part can be trimmed to its highest IIP3. The macro runs from 1.2 V and drives the sg13_lv transconductor pair of the next mixer. The core (input device, M1b, folded-cascode PMOS, bias generator and trim DAC) is drawn. The four inductors (Ls, L2, Ld and Lo) are lumped models with a Q of 10 at 7.25 GHz outside the core.
 
-Every figure below names its source. "Extracted" is the flat extraction of the drawn core (Magic, 369 MOS fingers, 25 resistors and capacitors of the kit and 719 wiring capacitors) with the lumped inductors around it and the mixer's input pair as the load. "Model" is the Verilog-A model of the core (described in the note of that title), set up from the extraction at the same corner. The specification rows come from the sign-off run of commit f6340ef (`signoff run` on signoff/noolin.toml and signoff/noolin_core.toml, build/signoff), the curves from the recorded runs in doc/runs.
+Every figure below names its source. "Extracted" is the flat extraction of the drawn core (Magic, 377 MOS fingers, 25 resistors and capacitors of the kit and 718 wiring capacitors) with the lumped inductors around it and the mixer's input pair as the load. "Model" is the Verilog-A model of the core (described in the note of that title), set up from the extraction at the same corner. The specification rows come from the sign-off run of commit 127244f (`.ci/run` on a clean clone) (`signoff run` on signoff/noolin.toml and signoff/noolin_core.toml, build/signoff), the curves from the recorded runs in doc/runs.
 
 ## Pins
 
@@ -21,7 +21,7 @@ Every figure below names its source. "Extracted" is the flat extraction of the d
 | supply | 1.08 | 1.2 | 1.32 | V |
 | temperature | -20 | 27 | 85 | C |
 | source impedance | | 50 | | ohm |
-| trim code | 0 | 7 (default) | 15 | |
+| trim code | 0 | 10 (default) | 15 | |
 
 Every row is judged at the four signed-off corners.
 
@@ -32,7 +32,7 @@ Every row is judged at the four signed-off corners.
 | ss_cold | ss | 1.08 | -20 | wcs |
 | ff_cold | ff | 1.32 | -20 | bcs |
 
-The crossings that these corners leave out (slow and cold with typical passives, fast and hot at low supply, and passives against transistors) are recorded in doc/runs/crossings.md. Every row of every block held there, except model agreement at fast transistors with slow passives (2.43 dB).
+The crossings that these corners leave out (slow and cold with typical passives, fast and hot at low supply, and passives against transistors) are recorded in doc/runs/crossings.md. Every row of every block held there, and the model agreed with the transistors within 0.99 dB at each.
 
 ## Performance
 
@@ -40,54 +40,53 @@ Each row of the specification is given at its worst corner, with the typical fig
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| gain, 6.0 to 8.5 GHz | 12 dB or more | 15.99 dB (16.38 dB at tt) | ff_cold | extracted, .ac |
-| S11, 6.0 to 8.5 GHz | -7 dB or less | -8.13 dB (-9.08 dB at tt) | ff_cold | extracted, .ac |
-| Rollett k, 0.5 to 20 GHz | above 1 | 14.5 (16.2 at tt) | ff_cold | extracted, .sp |
-| abs(Delta), 0.5 to 20 GHz | below 1 | 0.689 (0.676 at tt) | ss_cold | extracted, .sp |
-| NF, 6.0 to 8.5 GHz | 5.0 dB or less | 4.89 dB (4.14 dB at tt) | ss_hot | extracted, .noise |
-| NF, stretch | 4.0 dB or less | 4.89 dB, missed | ss_hot | extracted, .noise |
-| IIP3 at 7.25 GHz after trim | -4 dBm or more | 9.64 dBm (14.85 dBm at tt) | ss_cold | extracted, transistor two-tone |
-| IIP3 after trim, stretch | +2 dBm or more | 9.64 dBm, met | ss_cold | extracted, transistor two-tone |
-| IIP3 improvement over code 0 | 5 dB or more | 4.63 dB, missed (code 0 reads 10.22 dBm) | tt | extracted, transistor two-tone |
-| model agreement at the picked code | 1.5 dB or less | 1.26 dB (0.56 dB at tt) | ss_cold | model against extracted |
-| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 14.43 dBm lowest (sample 8) | tt | model, set up from each sample's extraction |
-| the same before trim, at the default code | printed | 13.52 dBm lowest (sample 21) | tt | model, set up from each sample's extraction |
-| supply power, default code | 13 mW or less | 10.29 mW | tt | extracted, transient |
-| tone gain after a cold start | 12 dB or more | 17.33 dB (17.65 dB at tt) | ff_cold | extracted, transient |
-| the same on the drawn core's own configuration | 12 dB or more | 17.33 dB | ff_cold | extracted, transient |
-| supply current 10 us after the supply ramp | 1 mA or more | 5.09 mA (8.57 mA at tt) | ss_cold | extracted, transient |
+| gain, 6.0 to 8.5 GHz | 12 dB or more | 15.04 dB (15.33 dB at tt) | ff_cold | extracted, .ac |
+| S11, 6.0 to 8.5 GHz | -7 dB or less | -7.81 dB (-8.68 dB at tt) | ff_cold | extracted, .ac |
+| Rollett k, 0.5 to 20 GHz | above 1 | 14.2 (16.0 at tt) | ff_cold | extracted, .sp |
+| abs(Delta), 0.5 to 20 GHz | below 1 | 0.810 (0.805 at tt) | ss_cold | extracted, .sp |
+| NF, 6.0 to 8.5 GHz | 5.0 dB or less | 4.69 dB (3.99 dB at tt) | ss_hot | extracted, .noise |
+| NF, stretch | 4.0 dB or less | 4.69 dB, missed | ss_hot | extracted, .noise |
+| IIP3 at 7.25 GHz after trim | -4 dBm or more | 10.72 dBm (17.05 dBm at tt) | ss_cold | extracted, transistor two-tone |
+| IIP3 after trim, stretch | +2 dBm or more | 10.72 dBm, met | ss_cold | extracted, transistor two-tone |
+| IIP3 improvement over code 0 | 5 dB or more | 6.11 dB (code 0 reads 10.94 dBm) | tt | extracted, transistor two-tone |
+| model agreement at the trimmed code | 1.5 dB or less | 1.32 dB (1.07 dB at tt) | ff_cold | model against extracted |
+| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.73 dBm lowest (sample 23) | tt | model, set up from each sample's extraction |
+| the same before trim, at the default code | printed | 14.46 dBm lowest (sample 28) | tt | model, set up from each sample's extraction |
+| supply power, default code | 13 mW or less | 11.27 mW | tt | extracted, transient |
+| tone gain after a cold start | 12 dB or more | 17.28 dB (17.70 dB at tt) | ff_cold | extracted, transient |
+| the same on the drawn core's own configuration | 12 dB or more | 17.28 dB | ff_cold | extracted, transient |
+| supply current 10 us after the supply ramp | 1 mA or more | 5.56 mA (9.39 mA at tt) | ss_cold | extracted, transient |
 | settling after the supply ramp | 10 us or less | 0.20 us (0.11 us at tt) | ss_cold | extracted, transient |
 
-The two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, each the available power from a 50-ohm source, and IIP3 is referred to the available power of one tone and read on the weaker side. It runs the trapezoidal rule (note on the integration method of the two-tone). The improvement over code 0 stays open at 4.63 dB, with three recorded attempts (note on the post-distortion improvement after the integration fix). The core is 220.5 by 249.3 um (54966 um2).
+The two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, each the available power from a 50-ohm source, and IIP3 is referred to the available power of one tone and read on the weaker side. It runs the trapezoidal rule (note on the integration method of the two-tone). Lo tunes the output stage's product against M1b's (note on post-distortion and the output tank). The core is 220.5 by 249.3 um (54966 um2).
 
 ## Trim and model by corner
 
-The trim search sets up the model at every code from short DC and AC benches of the extracted core, picks the code whose model two-tone reads the highest IIP3, and confirms it with one transistor two-tone. Gain and noise figure at 7.25 GHz are read at the picked code with the mixer load in place. The model's gain matches the transistors' at 7.25 GHz by construction, and its input noise source is set from the transistors' .noise.
+The trim search sets up the model at every code from short DC and AC benches of the extracted core and picks the code whose model two-tone reads the highest IIP3. Transistor two-tones at that code and at the codes beside it confirm it, and the trim keeps the best of them. Gain and noise figure at 7.25 GHz are read at the kept code with the mixer load in place. The model's gain matches the transistors' at 7.25 GHz by construction, and its input noise source is set from the transistors' .noise.
 
-| corner | code | IIP3, transistors | IIP3, model | model error | gain at 7.25 GHz | NF at 7.25 GHz |
-|---|---|---|---|---|---|---|
-| tt | 7 | 14.85 dBm | 15.41 dBm | 0.56 dB | 17.67 dB | 3.59 dB |
-| ss_hot | 10 | 11.26 dBm | 12.28 dBm | 1.02 dB | 17.74 dB | 4.22 dB |
-| ss_cold | 14 | 9.64 dBm | 10.90 dBm | 1.26 dB | 17.29 dB | 3.63 dB |
-| ff_cold | 7 | 16.53 dBm | 15.40 dBm | 1.13 dB | 17.35 dB | 3.13 dB |
+| corner | model's pick | kept code | IIP3, transistors | IIP3, model | model error | gain at 7.25 GHz | NF at 7.25 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 10 | 17.06 dBm | 15.99 dBm | 1.07 dB | 17.72 dB | 3.52 dB |
+| ss_hot | 15 | 15 | 10.81 dBm | 10.75 dBm | 0.06 dB | 17.91 dB | 4.16 dB |
+| ss_cold | 13 | 13 | 10.72 dBm | 10.45 dBm | 0.27 dB | 17.64 dB | 3.49 dB |
+| ff_cold | 8 | 8 | 15.80 dBm | 17.12 dBm | 1.32 dB | 17.38 dB | 3.03 dB |
 
-The model's improvement over code 0 at tt is 5.10 dB (15.41 against 10.31 dBm). Code 0 parks M1b's gate at VSS, which turns M1b off and is also the lowest-power setting. Codes 1 to 15 step M1b's gate up an rppd string that sits on a diode-connected replica of M1b. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) puts the transistors' best code at 8, 12, 13 and 8 at the four corners, and the search gives away at most 0.43 dB (ss_hot). At ss_cold the pick lies one code below the top of the window. Over the mismatch samples the search picked codes 4 to 9 (13 samples at the default code 7).
+The model's improvement over code 0 at tt is 5.30 dB. Code 0 parks M1b's gate at VSS, which turns M1b off and is also the lowest-power setting. Codes 1 to 15 step M1b's gate up an rppd string that sits on a diode-connected replica of M1b. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) puts the transistors' best code at 10, 15, 13 and 8 at the four corners, so the trim keeps the best code at every corner. At ss_hot the best code is the window's top, on a peak that stays within 0.4 dB over codes 11 to 15. Over the mismatch samples at tt the trim picked codes 8 to 12 (12 samples at the default code 10). At ss_cold the same run picked codes 10 to 15, with 25 of 30 above code 12 (doc/runs/mismatch_ss_cold.md), so the window does not hold the slow, cold corner's spread within codes 2 to 12. That case stays in signoff/pending.
 
 ## Large-signal behaviour
 
-These figures come from the recorded power sweep at tt on the extracted core (doc/runs/power_sweep.md, run on commit 9919f6e, whose design is that of f6340ef), at the default code 7 and at code 0. Output levels are the power that v(out) would deliver into 50 ohm.
+These figures come from the recorded power sweeps at tt on the extracted core (doc/runs/power_sweep.md at the default code 10, run on commit 3072002, and doc/runs/power_sweep_code7.md at code 7, run on commit 821cce9), each against code 0. Output levels are the power that v(out) would deliver into 50 ohm.
 
-| figure | code 7 | code 0 |
-|---|---|---|
-| gain of a -35 dBm tone at 7.25 GHz | 17.67 dB | |
-| input-referred 1-dB compression point | -3.83 dBm | |
-| output level at the compression point | +12.84 dBm | |
-| IIP3 read with -35 dBm tones | 15.24 dBm | 11.91 dBm |
-| IIP3 read with -20 dBm tones | 14.85 dBm | 10.22 dBm |
-| IIP3 read with -15 dBm tones | 9.10 dBm | 6.60 dBm |
-| IIP3 read with -10 dBm tones | 4.33 dBm | 2.65 dBm |
+| figure | code 10 | code 7 | code 0 |
+|---|---|---|---|
+| gain of a -35 dBm tone at 7.25 GHz | 17.73 dB | | |
+| input-referred 1-dB compression point | about -3.4 dBm | | |
+| IIP3 read with -35 dBm tones | 13.78 dBm | 16.65 dBm | 12.44 dBm |
+| IIP3 read with -20 dBm tones | 17.05 dBm | 13.61 dBm | 10.94 dBm |
+| IIP3 read with -15 dBm tones | 9.75 dBm | 8.74 dBm | 7.14 dBm |
+| IIP3 read with -10 dBm tones | 4.73 dBm | 4.45 dBm | 3.19 dBm |
 
-From -35 to -20 dBm a tone the third-order product rises about 3 dB for each dB of input at both codes, so the specification's IIP3 is read in the cubic range. Between -20 and -15 dBm the product at code 7 rises by 26 dB, so fifth-order terms take over there. A close reflector compresses the receiver near -4 dBm, well above the level where it starts to intermodulate.
+The trim's code 10 is the best at the specification's -20 dBm tones, where fifth-order terms carry about a third of the third-order product. With -35 dBm tones, in the cubic range, code 7 is the best, 4.21 dB over code 0, and code 10 reads 1.34 dB over it (note on post-distortion and the output tank). A close reflector compresses the receiver near -3.4 dBm, well above the level where it starts to intermodulate.
 
 ## Curves
 
@@ -109,11 +108,11 @@ IIP3 against trim code at every corner, from a transistor two-tone at each code 
 
 ![Output levels against input power](plots/power_sweep.png)
 
-Fundamental and third-order product against input power at tt at the default code 7 and at code 0, with the single-tone output and its 1-dB compression point, extracted (doc/runs/power_sweep.md).
+Fundamental and third-order product against input power at tt at the default code 10 and at code 0, with the single-tone output and its 1-dB compression point, extracted (doc/runs/power_sweep.md).
 
 ![IIP3 over mismatch](plots/mismatch_iip3.png)
 
-IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit f6340ef).
+IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit 127244f).
 
 ![Drawn core](layout.png)
 
