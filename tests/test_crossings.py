@@ -183,3 +183,11 @@ def test_trim_log_table_ends_at_the_gain_and_noise_line():
     text = trim_log().replace("whole bench took", "at 7.25 GHz, code 5: gain 17.7 dB\nwhole bench took")
     curve = iip3_sweep.read_trim_log(text, "tt")
     assert sorted(curve.two_tone) == list(range(16))
+
+
+def test_run_command_names_the_make_target_only_under_make(monkeypatch):
+    monkeypatch.setenv("MAKELEVEL", "1")
+    assert crossings.run_command("make crossings", "tools/crossings.py", ["--workers", "2"]) == "make crossings"
+    monkeypatch.delenv("MAKELEVEL")
+    assert crossings.run_command("make crossings", "tools/crossings.py", ["--workers", "2"]) == \
+        "python3 tools/crossings.py --workers 2"

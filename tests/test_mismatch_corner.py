@@ -126,3 +126,21 @@ def test_report_names_the_lowest_and_the_picks_outside():
     assert "| lowest IIP3 at the default code 7 | 8.91 dBm | 1 |" in text
     assert "1 of 2 picks lie outside codes 2 to 12 (samples 1)" in text
     assert "Sample 3 failed: no code printed" in text
+
+
+def test_report_read_again_names_the_run_and_the_reading():
+    samples = [sample(1, 13, 10.87, 8.91)]
+    text = mismatch_corner.report(samples, "ss_cold", "make mismatch-ss-cold", "commit abc1234",
+                                  "2026-12-24 15:19 UTC", "build/mismatch_ss_cold",
+                                  "python3 tools/mismatch_corner.py --read-only")
+    assert ("We ran `make mismatch-ss-cold` on commit abc1234, starting at 2026-12-24 15:19 UTC, with its runs in "
+            "build/mismatch_ss_cold. We read those runs again with `python3 tools/mismatch_corner.py --read-only`.") in text
+
+
+def test_read_only_without_the_run_s_stamp_fails(tmp_path, monkeypatch):
+    out = tmp_path / "run"
+    out.mkdir()
+    out.with_suffix(".log").write_text("signoff sim tools/recorded_runs.toml mismatch --corner ss_cold -j 2 --out x\n")
+    monkeypatch.setattr(mismatch_corner, "sample_count", lambda: 30)
+    with pytest.raises(mismatch_corner.MismatchError, match="provenance"):
+        mismatch_corner.main(["--read-only", "--out", str(out), "--report", str(tmp_path / "report.md")])

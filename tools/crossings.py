@@ -1,6 +1,7 @@
 import argparse
 import csv
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -204,6 +205,13 @@ def provenance():
     changed = git("diff", "--name-only", "HEAD").split()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return commit, changed, started
+
+
+def run_command(make, script, argv):
+    """The command that made a record: the make target when make ran it, else the script's own line."""
+    if os.environ.get("MAKELEVEL"):
+        return make
+    return " ".join(["python3", script, *argv])
 
 
 def tree_provenance():

@@ -2,7 +2,6 @@ import argparse
 import csv
 import io
 import math
-import os
 import re
 import subprocess
 import sys
@@ -217,10 +216,8 @@ def run_frequency(arguments):
         if returned not in (0, 1):
             raise DatasheetError(f"signoff sim exited with {returned} at {corner}; see {folder.with_suffix('.log')}")
     curves = [read_frequency_run(folder, corner, code) for corner, code, folder in jobs]
-    if os.environ.get("MAKELEVEL"):
-        command = "make frequency" + (f" CODES={arguments.codes}" if arguments.codes else "")
-    else:
-        command = " ".join(["python3", "tools/datasheet_plots.py", *arguments.argv])
+    command = crossings.run_command("make frequency" + (f" CODES={arguments.codes}" if arguments.codes else ""),
+                                    "tools/datasheet_plots.py", arguments.argv)
     text = frequency_report(curves, command, tree, started, code_source)
     (ROOT / arguments.report).write_text(text)
     print(text)

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import re
 import statistics
@@ -110,11 +111,13 @@ def summarise(samples):
 
 
 # DOCUMENT
-def report(samples, corner, command, tree, started, out, read_only=False):
+def report(samples, corner, command, tree, started, out, read_again=None):
+    """read_again is the command that read a run made by `command` again, where one did."""
     summary = summarise(samples)
     failed = [sample for sample in samples if sample.error is not None]
-    ran = (f"We read the run in {out} again with `{command}` on {tree}, at {started}." if read_only else
-           f"We ran `{command}` on {tree}, starting at {started}, with its runs in {out}.")
+    ran = f"We ran `{command}` on {tree}, starting at {started}, with its runs in {out}."
+    if read_again:
+        ran += f" We read those runs again with `{read_again}`."
     codes = summary.codes
     sigma = statistics.stdev(codes) if len(codes) > 1 else math.nan
     lines = [
@@ -171,21 +174,29 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     samples = sample_count()
-    tree, started = crossings.tree_provenance()
     out = (ROOT / arguments.out).resolve()
+    # signoff empties its run folder, so the stamp lies beside it
+    stamp = out.with_name(out.name + "_provenance.json")
+    command = crossings.run_command("make mismatch-ss-cold", "tools/mismatch_corner.py",
+                                    sys.argv[1:] if argv is None else argv)
+    read_again = None
     if arguments.read_only:
         log = out.with_suffix(".log")
         if not log.is_file() or f"--corner {arguments.corner} " not in log.read_text().partition("\n")[0]:
             raise MismatchError(f"{log} holds no run of {BENCH} at {arguments.corner}")
-        command = f"python3 tools/mismatch_corner.py --read-only --corner {arguments.corner}"
+        if not stamp.is_file():
+            raise MismatchError(f"{stamp} was not written, so the runs in {out} are not of this command")
+        read_again = command
+        command, tree, started = json.loads(stamp.read_text())
     else:
+        tree, started = crossings.tree_provenance()
+        out.parent.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(json.dumps([command, tree, started]))
         run = crossings.simulate(BENCH, arguments.corner, out, arguments.cores)
         if run.returncode not in (0, 1):
             raise MismatchError(f"signoff exited with {run.returncode}; see {out.with_suffix('.log')}")
-        command = "make mismatch-ss-cold" if arguments.corner == "ss_cold" else \
-            f"python3 tools/mismatch_corner.py --corner {arguments.corner}"
     results = read_run(out, arguments.corner, samples)
-    text = report(results, arguments.corner, command, tree, started, arguments.out, arguments.read_only)
+    text = report(results, arguments.corner, command, tree, started, arguments.out, read_again)
     (ROOT / arguments.report).write_text(text)
     print(text)
     failed = [str(sample.seed) for sample in results if sample.error is not None]

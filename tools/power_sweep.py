@@ -338,8 +338,7 @@ def main(argv=None):
     two_tone = {job.code: read_run(run_folder(job.out), job.code, 2) for job in jobs if job.tones == 2}
     one_tone = read_run(run_folder(jobs[0].out), default, 1)
     compression = compression_point(one_tone)
-    command = "make power-sweep" if os.environ.get("MAKELEVEL") else \
-        " ".join(["python3", "tools/power_sweep.py", *(sys.argv[1:] if argv is None else argv)])
+    command = crossings.run_command("make power-sweep", "tools/power_sweep.py", sys.argv[1:] if argv is None else argv)
     text = report(two_tone, one_tone, compression, codes, command, tree, started)
     (ROOT / arguments.report).write_text(text)
     print(text)

@@ -1,8 +1,8 @@
 # Mismatch run at ss_cold
 
-Written by tools/mismatch_corner.py (`make mismatch-ss-cold`). Do not edit by hand.
+Written by tools/mismatch_corner.py (`python3 tools/mismatch_corner.py --out build/mismatch_ss_cold --report doc/runs/mismatch_ss_cold.md --cores 4`). Do not edit by hand.
 
-We ran `make mismatch-ss-cold` on commit 24b7609, starting at 2026-12-24 17:40 UTC, with its runs in build/mismatch_ss_cold. Each sample is one run of the mismatch bench by `signoff sim tools/recorded_runs.toml mismatch --corner ss_cold`, with signoff's fixed seeds 1 to 30, as row iip3_mismatch runs it at tt. The search characterises the extracted layout of noolin_core, and every IIP3 is the Verilog-A model's two-tone with that sample's coefficients. The default code is 10.
+We ran `python3 tools/mismatch_corner.py --out build/mismatch_ss_cold --report doc/runs/mismatch_ss_cold.md --cores 4` on commit 24b7609, starting at 2026-12-24 17:40 UTC, with its runs in build/mismatch_ss_cold. We read those runs again with `python3 tools/mismatch_corner.py --read-only`. Each sample is one run of the mismatch bench by `signoff sim tools/recorded_runs.toml mismatch --corner ss_cold`, with signoff's fixed seeds 1 to 30, as row iip3_mismatch runs it at tt. The search characterises the extracted layout of noolin_core, and every IIP3 is the Verilog-A model's two-tone with that sample's coefficients. The default code is 10.
 
 | sample | picked code | IIP3 after trim (dBm) | IIP3 at the default code (dBm) |
 |---|---|---|---|
