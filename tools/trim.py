@@ -42,7 +42,7 @@ CAPACITANCE_ORDER = 3
 LEVEL_SWEEPS = {"s": ("s",), "d": ("x", "y"), "o": ("o",)}
 CHARGED = model.CHARGED
 # Each product of two port voltages in the charges comes from the sweep of its first voltage
-PAIRS = {pair: pair[0] for pair in model.PAIRS}
+PAIRS = {"sx": "s", "yo": "o"}
 AGREEMENT = 1e-4
 # The model reaches its operating point through the inductors' DC drops, within a millivolt
 MODEL_OFFSET = 1e-3
@@ -329,7 +329,7 @@ def port_charges(op, swing, levels):
         for pair, first in PAIRS.items():
             if first not in moved:
                 continue
-            j, i = PORTS.index(first), PORTS.index(pair[1])
+            j, i = PORTS.index(first), PORTS.index(pair[1] if pair[0] == first else pair[0])
             for port in CHARGED:
                 k = PORTS.index(port)
                 capacitance = fit.fit1(voltages[:, j], capacitances[:, k, i], op.nodes[j], swing[first][0],
