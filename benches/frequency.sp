@@ -3,6 +3,7 @@ Noolin gain, S11 and noise figure against frequency at one code
 .include circuits/noolin.sp
 .include benches/mixer_load.sp
 .include benches/code.sp
+.include benches/enable.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ Vddm vddm 0 {vdd}
 * the noise factor below, because ngspice heats every resistor to the corner temperature.
 Vsource source 0 dc 0 ac 1
 Rsource source rfin 50 noisy=0
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 
 .control

@@ -3,6 +3,7 @@ Noolin tone gain after a cold start of the supply
 .include circuits/noolin.sp
 .include benches/mixer_load.sp
 .include benches/code.sp
+.include benches/enable.sp
 
 * The bias settles within 0.2 us of the supply ramp. The tone starts at 400 ns and is
 * read over 40 whole periods from 410 ns.
@@ -17,7 +18,7 @@ Vddm vddm 0 {vdd}
 * SOURCE AND LOAD
 Vsource source 0 dc 0 sin(0 {emf} {frequency} {tone_start})
 Rsource source rfin 50
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 
 * STEP CONTROL

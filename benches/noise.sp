@@ -3,6 +3,7 @@ Noolin noise figure over every code
 .include circuits/noolin.sp
 .include benches/mixer_load.sp
 .include benches/code.sp
+.include benches/enable.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ Vddm vddm 0 {vdd}
 * noiseless and its 290 K noise is put into the noise factor below.
 Vsource source 0 dc 0 ac 1
 Rsource source rfin 50 noisy=0
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 
 .control

@@ -3,6 +3,7 @@ Noolin supply power at the default code
 .include circuits/noolin.sp
 .include benches/mixer_load.sp
 .include benches/code.sp
+.include benches/enable.sp
 
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -10,7 +11,7 @@ Vddm vddm 0 {vdd}
 
 * PORT AND LOAD
 Rport rfin 0 50
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 
 .control

@@ -3,6 +3,7 @@ Noolin output levels against input power, two tones or one
 .include circuits/noolin.sp
 .include benches/mixer_load.sp
 .include benches/code.sp
+.include benches/enable.sp
 
 * The corner's gear integration leaves a spurious third-order product near -67 dBc at 2 ps
 * steps on the extraction, so the two-tones run the trapezoidal rule, as in the trim bench.
@@ -21,7 +22,7 @@ Vddm vddm 0 {vdd}
 Vtone1 tone1 0 dc 0 sin(0 {emf} {tones == 1 ? 7.25g : 7.2g})
 Vtone2 tone2 tone1 dc 0 sin(0 {tones == 1 ? 0 : emf} 7.3g)
 Rsource tone2 rfin 50
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 
 * SWEEP AS APPLIED

@@ -3,6 +3,7 @@ Noolin S-parameters, gain and match over every code
 .include circuits/noolin.sp
 .include benches/mixer_load.sp
 .include benches/code.sp
+.include benches/enable.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -12,7 +13,7 @@ Vddm vddm 0 {vdd}
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 Cblock port2 out 1                                   ; ideal DC block in front of port 2
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 
 .control

@@ -7,13 +7,14 @@ Vdd vdd 0 {vdd}
 Vmixer vddm 0 {vdd}
 
 * CORE, every signal pin through a zero-volt sense source
-Xcore rfin_pin s_pin x_pin y_pin out_pin vpd vdd_pin 0 code0 code1 code2 code3 noolin_core
+Xcore rfin_pin s_pin x_pin y_pin out_pin vpd vdd_pin 0 code0 code1 code2 code3 en noolin_core
 Vsense_r rfin rfin_pin dc 0
 Vsense_s s s_pin dc 0
 Vsense_x x x_pin dc 0
 Vsense_y y y_pin dc 0
 Vsense_o out out_pin dc 0
 Vsense_dd vdd vdd_pin dc 0
+Ven en 0 {vdd}
 
 * INDUCTORS, rail ends on bench sources
 XLs s ls_return inductor l={inductance_ls}

@@ -1,4 +1,4 @@
-.subckt bias_gen vdd vss vb1 vb2 idac
+.subckt bias_gen vdd vss en powerdown vb1 vb2 idac
 
 * BETA MULTIPLIER
 * MN1 and MN2 form one common-centroid group (unit 4.5 um, K = 4). gm of MN1 is 1.3/R at tt.
@@ -12,7 +12,7 @@ XMP2 ngate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8     ; gm/ID 15, Vsd-Vdsat 
 * sense sits high while ngate is low and turns MST on, which draws current from
 * pgate into ngate. Once the loop runs, MNS pulls sense to ground and MST sits at
 * Vgs near -0.3 V. MPS is the only static load (0.5 uA).
-XMPS sense vss vdd vdd sg13_lv_pmos w=0.3u l=20u          ; weak pull-up, 0.5 uA
+XMPS sense powerdown vdd vdd sg13_lv_pmos w=0.3u l=20u    ; weak pull-up, 0.5 uA, off in power-down
 XMNS sense ngate vss vss sg13_lv_nmos w=2u l=1u           ; holds sense below 40 mV
 XMST pgate sense ngate vss sg13_lv_nmos w=1u l=0.5u       ; start-up device
 
@@ -36,4 +36,19 @@ XMR2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       ; gm/ID 6, Vsg 0.71 V 
 XMN4 idac_gate ngate vss vss sg13_lv_nmos w=18u l=1u ng=4  ; copy of MN1, 23 uA at tt
 XMP5 idac_gate idac_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=40  ; diode at 0.14 A/m, Vsg 0.37 V at tt
 XMP4 idac idac_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=40 ; 23 uA at tt, Vdsat 0.14 V at ss_hot
+
+* POWER-DOWN
+* With en low the loop's gate lines are clamped to their off rails and every output line to the
+* level that turns its device off. MPS is off and sense is clamped low, so that MST cannot
+* conduct between the clamped pgate and ngate. Each clamp carries only leakage, so minimum
+* devices serve, and each sits on a line that a diode or a decoupling capacitor holds while
+* en is high, where its own leakage (under 1 nA) moves nothing.
+XMinverter_n powerdown en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; the one inverter, drives 5 clamp gates
+XMinverter_p powerdown en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMclamp_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; against MP1's diode, 17 uA
+XMclamp_ngate ngate powerdown vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; against MN1's diode
+XMclamp_sense sense powerdown vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds MST off
+XMclamp_vb1 vb1 powerdown vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; M1a off, beside MP3
+XMclamp_vb2 vb2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; M2 off, beside MN3
+XMclamp_idac idac_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; MP4 and the string off
 .ends bias_gen

@@ -2,8 +2,8 @@
 .include inductor.sp
 .include inductors.sp
 
-.subckt noolin rfin out vdd vss code0 code1 code2 code3
-Xcore rfin s x y out vpd vdd vss code0 code1 code2 code3 noolin_core
+.subckt noolin rfin out vdd vss code0 code1 code2 code3 en
+Xcore rfin s x y out vpd vdd vss code0 code1 code2 code3 en noolin_core
 
 * INDUCTORS
 XLs s vss inductor l={inductance_ls}

@@ -7,7 +7,7 @@ XMn a on b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMp a off b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends trim_dac_gate
 
-.subckt trim_dac vdd vss idac code0 code1 code2 code3 vpd
+.subckt trim_dac vdd vss powerdown idac code0 code1 code2 code3 vpd
 
 * SIZING
 * The top of the window (code 15, the idac node) is 0.87 V at ss_hot, where MP4 of bias_gen
@@ -91,5 +91,10 @@ XG3b1 b3 c1 code2 code2b vdd vss trim_dac_gate
 * LEVEL 4, code3
 XG4a c0 vpd code3b code3 vdd vss trim_dac_gate
 XG4b c1 vpd code3 code3b vdd vss trim_dac_gate
+
+* POWER-DOWN
+* With the string unpowered, MP4's leakage runs down it into the replica and would hold vpd
+* near 0.3 V, where M1b mirrors about 1 uA. The clamp takes vpd to VSS instead.
+XMclamp_vpd vpd powerdown vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends trim_dac

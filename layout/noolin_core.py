@@ -33,6 +33,8 @@ SWITCH_N = dict(w=0.5, l=0.13, fingers=1)
 SWITCH_P = dict(w=1.0, l=0.13, fingers=1)
 INVERTER_N = dict(w=0.5, l=0.13, fingers=1)
 INVERTER_P = dict(w=1.0, l=0.13, fingers=1)
+CLAMP_N = dict(w=1.0, l=0.13, fingers=1)
+CLAMP_P = dict(w=1.0, l=0.13, fingers=1)
 R_BETA = dict(w=2.0, l=32.0)
 R_GATE = dict(w=0.5, l=38.0)
 R_OUT = dict(w=2.0, l=1.9)
@@ -51,7 +53,7 @@ RF_TRACK = 0.8
 RF_SPACE = 1.0
 TRACK = 0.3
 SPACE = 0.35
-PORTS = ["rfin", "s", "x", "y", "out", "vpd", "vdd", "vss", "code0", "code1", "code2", "code3"]
+PORTS = ["rfin", "s", "x", "y", "out", "vpd", "vdd", "vss", "code0", "code1", "code2", "code3", "en"]
 
 GRID = 0.005
 LAYERS = {
@@ -343,12 +345,23 @@ def build_rows():
                     else mos("mn2", "n", BETA_UNIT, "pgate", "ngate", "tail"))
     beta.append(mos("beta_dummy", "n", BETA_UNIT, "vss", "vss", "vss"))
 
-    bias_n = [mos("mn3", "n", MN3, "vb2", "ngate", "vss"), mos("mn4", "n", MN4, "idac_gate", "ngate", "vss"),
+    # The clamps of vb2 and vb1 sit beside MN3 and MP3, which drive those lines, and not beside
+    # MR2 and MR1, so that the RF row and its channel keep their capacitance.
+    bias_n = [mos("mn3", "n", MN3, "vb2", "ngate", "vss"), mos("clamp_vb2", "p", CLAMP_P, "vb2", "en", "vdd"),
+              mos("mn4", "n", MN4, "idac_gate", "ngate", "vss"),
               mos("mns", "n", MNS, "sense", "ngate", "vss"), mos("mst", "n", MST, "pgate", "sense", "ngate"),
+              mos("clamp_sense", "n", CLAMP_N, "sense", "powerdown", "vss"),
+              mos("clamp_ngate", "n", CLAMP_N, "ngate", "powerdown", "vss"),
               resistor("rbeta", R_BETA, "tail", "vss")]
     bias_p = [mos("mp1", "p", MP1, "pgate", "pgate", "vdd"), mos("mp2", "p", MP2, "ngate", "pgate", "vdd"),
-              mos("mps", "p", MPS, "sense", "vss", "vdd"), mos("mp3", "p", MP3, "vb1", "pgate", "vdd"),
-              mos("mp5", "p", MP5, "idac_gate", "idac_gate", "vdd"), mos("mp4", "p", MP4, "idac", "idac_gate", "vdd")]
+              mos("clamp_pgate", "p", CLAMP_P, "pgate", "en", "vdd"),
+              mos("mps", "p", MPS, "sense", "powerdown", "vdd"),
+              mos("inverter_n", "n", INVERTER_N, "powerdown", "en", "vss"),
+              mos("inverter_p", "p", INVERTER_P, "powerdown", "en", "vdd"),
+              mos("mp3", "p", MP3, "vb1", "pgate", "vdd"), mos("clamp_vb1", "n", CLAMP_N, "vb1", "powerdown", "vss"),
+              mos("mp5", "p", MP5, "idac_gate", "idac_gate", "vdd"),
+              mos("clamp_idac", "p", CLAMP_P, "idac_gate", "en", "vdd"),
+              mos("mp4", "p", MP4, "idac", "idac_gate", "vdd")]
 
     # RF ROW
     m1a = ring(ring(mos("m1a", "n", M1A, "x", "vb1", "s"), "p", "vss", 0.5, 0.6), "n", "vdd", 1.0, 0.6)
@@ -362,7 +375,8 @@ def build_rows():
           mos("mr1", "n", MR1, "vb1", "vb1", "vss"), m1a, m2,
           mos("mr2", "p", MR2, "vb2", "vb2", "vdd"),
           resistor("rout", R_OUT, "out", "vss")]
-    return [switches[:32], switches[32:] + inverters, string + bias_n, beta, bias_p, rf]
+    clamp_vpd = mos("clamp_vpd", "n", CLAMP_N, "vpd", "powerdown", "vss")
+    return [switches[:32], switches[32:] + [clamp_vpd] + inverters, string + bias_n, beta, bias_p, rf]
 
 
 def width_of(modules, gap):

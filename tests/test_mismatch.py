@@ -94,7 +94,7 @@ def test_command_without_environment_fails():
 
 
 def test_command_without_seed_fails(tmp_path):
-    environment = inputs(tmp_path, ".subckt noolin_core rfin s x y out vpd vdd vss code0 code1 code2 code3\n.ends\n")
+    environment = inputs(tmp_path, ".subckt noolin_core rfin s x y out vpd vdd vss code0 code1 code2 code3 en\n.ends\n")
     del environment["SIGNOFF_SEED"]
     result = run_command(environment)
     assert result.returncode != 0

@@ -160,7 +160,7 @@ def test_card_refuses_bad_names(name):
 
 def test_wrapper_text():
     assert model.wrapper("core6").splitlines() == [
-        ".subckt noolin_core rfin s x y out vpd vdd vss code0 code1 code2 code3",
+        ".subckt noolin_core rfin s x y out vpd vdd vss code0 code1 code2 code3 en",
         "Nmodel rfin s x y out vdd vss core6",
         ".ends noolin_core",
     ]

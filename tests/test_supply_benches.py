@@ -12,7 +12,7 @@ import spice  # noqa: E402
 # The fake macro draws final*(1 + excess*exp(-t/tau)) after the end of the supply ramp
 # and final*(1 + excess) before it. In the start-up deck it takes its own figures for the
 # slow and the fast ramp. The power deck ramps over 1 us.
-FAKE_MACRO = """.subckt noolin rfin out vdd vss code0 code1 code2 code3
+FAKE_MACRO = """.subckt noolin rfin out vdd vss code0 code1 code2 code3 en
 .param final={final}
 .param tau={tau}
 Bsupply vdd vss I = final*(1 + {excess}*exp(-max(time - {end}, 0)/tau))
@@ -22,6 +22,7 @@ Rcode0 code0 vss 1meg
 Rcode1 code1 vss 1meg
 Rcode2 code2 vss 1meg
 Rcode3 code3 vss 1meg
+Ren en vss 1meg
 .ends noolin
 """
 
@@ -29,7 +30,7 @@ Rcode3 code3 vss 1meg
 def make_tree(folder, macro):
     (folder / "circuits").mkdir()
     (folder / "benches").mkdir()
-    for name in ("startup.sp", "power.sp", "mixer_load.sp", "code.sp"):
+    for name in ("startup.sp", "power.sp", "mixer_load.sp", "code.sp", "enable.sp"):
         shutil.copy(ROOT / "benches" / name, folder / "benches" / name)
     if macro is not None:
         (folder / "circuits" / "noolin.sp").write_text(macro)

@@ -110,7 +110,7 @@ def wrapper(name):
     if not isinstance(name, str) or not NAME.fullmatch(name):
         raise ModelError(f"{name!r} is not a model name")
     return "\n".join([
-        ".subckt noolin_core rfin s x y out vpd vdd vss code0 code1 code2 code3",
+        ".subckt noolin_core rfin s x y out vpd vdd vss code0 code1 code2 code3 en",
         f"Nmodel rfin s x y out vdd vss {name}",
         ".ends noolin_core",
     ]) + "\n"

@@ -15,10 +15,11 @@ TOP = """{title}
 .include noolin.sp
 .include {root}/benches/mixer_load.sp
 .include {root}/benches/code.sp
+.include {root}/benches/enable.sp
 Vdd vdd 0 {{vdd}}
 Vddm vddm 0 {{vdd}}
 Rsource source rfin 50
-Xdut rfin out vdd 0 code0 code1 code2 code3 noolin
+Xdut rfin out vdd 0 code0 code1 code2 code3 en noolin
 Xload out vddm 0 mixer_load
 {body}
 .end
