@@ -219,3 +219,28 @@ The core signed off extracted with row pd_improvement open at 4.63 dB. A reading
      - high
      - The current that the model missed at 14.5 GHz lay at x, from charges that it held fixed (M1a's drain charge falls about 340 fF/V over the level of s). The model carries the charges at s, x, y and out from AC networks at levels of each port. M2's transadmittance is real to within 7 fF at 14.4 GHz, so no internal delay node was added. The search confirms its code's neighbours on the transistors and keeps the best.
      - trim bench at every corner (model_error_db at the kept code); make crossings; tests of the charge fit and of the kept code; note "Charges of the core missing from the model"
+
+Findings of the review of the power-down plan
+---------------------------------------------
+
+The plan gained a power-down pin for a receiver that listens in frames. A reading of the plan against the landed run times and the kit's leakage found two faults, which shaped the wake bench. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - A wake bench that resolves the 7.25 GHz tone over the whole microsecond costs 50 to 110 CPU minutes on the extraction (a 12 ns two-tone takes about 65 s). Four corners and the reruns of the faults would take 7 to 14 CPU hours.
+     - high
+     - The edge runs without a tone at 2 ns steps. The wake time is read from vb1, vb2, the idac gate and vpd against bands that each move the gain by a quarter dB, found at each corner from a probe current and two .ac runs. A 40-period tone window at 1 us, at 4 ps steps, confirms the gain against the settled .ac gain. The whole envelope of a tone through the wake-up is a recorded make target.
+     - wake bench at every corner (wake_time, wake_gain); CI's wall time; note "Power-down and wake-up"
+   * - 34
+     - Leakage peaks at fast transistors, 85 C and 1.32 V, which no signed-off corner holds (4 to 7 uA estimated there against about 1 uA at ss_hot). With the string unpowered, MP4's leakage runs into the diode replica and holds vpd near 0.3 V, where M1b mirrors about 1 uA.
+     - medium
+     - The off-current row also runs at fast, 85 C and 1.32 V, and vpd is clamped to VSS while en is low.
+     - rows off_current and off_current_fast_hot of the wake bench
