@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import crossings  # noqa: E402
 import iip3_sweep  # noqa: E402
+import recorded_runs  # noqa: E402
 
 CORNER = "ss_bcs_rc"
 SPARAM_ROWS = ["gain", "s11"]
@@ -29,7 +30,7 @@ def run_folder(tmp_path, bench="sparam", values=VALUES, netlist="* The cells\n* 
 
 
 def sparam_run(tmp_path, output=SPARAM_OUTPUT, returncode=1, **folder):
-    return crossings.Run("sparam", CORNER, run_folder(tmp_path, **folder), returncode, output)
+    return recorded_runs.Run("sparam", CORNER, run_folder(tmp_path, **folder), returncode, output)
 
 
 # CROSSINGS
@@ -44,7 +45,7 @@ def test_met_and_missed_rows_keep_their_figures(tmp_path):
 def test_bench_that_failed_is_recorded_with_its_error(tmp_path):
     output = (f"trim {CORNER}: the command of bench trim exited with 1: trim: ngspice stopped\n"
               f"row iip3, not measured: 1 of 1 runs gave no value\n")
-    run = crossings.Run("trim", CORNER, run_folder(tmp_path, "trim", values=None), 1, output)
+    run = recorded_runs.Run("trim", CORNER, run_folder(tmp_path, "trim", values=None), 1, output)
     result = crossings.read_run(run, ["iip3", "iip3_stretch"])
     assert result.failed
     assert "trim: ngspice stopped" in result.error
@@ -183,11 +184,3 @@ def test_trim_log_table_ends_at_the_gain_and_noise_line():
     text = trim_log().replace("whole bench took", "at 7.25 GHz, code 5: gain 17.7 dB\nwhole bench took")
     curve = iip3_sweep.read_trim_log(text, "tt")
     assert sorted(curve.two_tone) == list(range(16))
-
-
-def test_run_command_names_the_make_target_only_under_make(monkeypatch):
-    monkeypatch.setenv("MAKELEVEL", "1")
-    assert crossings.run_command("make crossings", "tools/crossings.py", ["--workers", "2"]) == "make crossings"
-    monkeypatch.delenv("MAKELEVEL")
-    assert crossings.run_command("make crossings", "tools/crossings.py", ["--workers", "2"]) == \
-        "python3 tools/crossings.py --workers 2"

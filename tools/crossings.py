@@ -1,19 +1,14 @@
 import argparse
 import csv
-import datetime
-import os
 import re
-import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "tools/recorded_runs.toml"
-LIMITS = ROOT / "signoff" / "noolin.limits.toml"
-EXTRACTED = "extracted by Magic"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import recorded_runs  # noqa: E402
+
+ROOT = recorded_runs.ROOT
 
 CROSSINGS = {
     "ss_cold_typ_rc": "slow and cold, typical passives",
@@ -29,44 +24,12 @@ BENCHES = {
     "trim": "DAC and post-distortion",
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
-PAIR = re.compile(rf"^(\w+)=({NUMBER})$")
 ROW_LINE = re.compile(r"^row (\w+), ([a-z ]+): (.*)$")
 STATUSES = {"met", "missed", "not measured"}
 
 
-class CrossingError(RuntimeError):
+class CrossingError(recorded_runs.RunError):
     pass
-
-
-# RUNNING
-@dataclass
-class Run:
-    bench: str
-    corner: str
-    folder: Path
-    returncode: int
-    output: str
-
-
-def simulate(bench, corner, folder, cores=1):
-    """One bench at one corner through signoff; its output is kept beside the folder."""
-    folder = Path(folder)
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(folder)]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        output, returncode = result.stdout + result.stderr, result.returncode
-    except OSError as error:
-        output, returncode = f"signoff could not be started: {error}", -1
-    folder.with_suffix(".log").write_text(" ".join(command) + "\n" + output)
-    return Run(bench, corner, folder, returncode, output)
-
-
-def run_all(jobs, workers):
-    """jobs is a list of (bench, corner, folder); runs come back in the same order."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: simulate(*job), jobs))
 
 
 # READING SIGNOFF'S OUTPUT
@@ -89,24 +52,6 @@ class Result:
     @property
     def failed(self):
         return self.error is not None
-
-
-def bench_line(output, bench, corner):
-    """What the bench printed at the corner: its figures, or the error that stopped it."""
-    prefix = f"{bench} {corner}: "
-    lines = [line[len(prefix):] for line in output.splitlines() if line.startswith(prefix)]
-    if not lines:
-        tail = [line for line in output.strip().splitlines() if line.strip()][-3:]
-        return None, " / ".join(tail) or "signoff printed nothing"
-    if len(lines) > 1:
-        raise CrossingError(f"signoff printed {len(lines)} result lines for {bench} at {corner}")
-    printed = {}
-    for piece in lines[0].split(", "):
-        match = PAIR.match(piece.strip())
-        if not match:
-            return None, lines[0]
-        printed[match.group(1)] = float(match.group(2))
-    return printed, None
 
 
 def row_lines(output, corner):
@@ -146,18 +91,16 @@ def row_values(path, corner):
 
 def read_run(run, expected):
     """Result of one run, with every expected row judged, or the error that stopped the bench."""
-    printed, error = bench_line(run.output, run.bench, run.corner)
+    printed, error = recorded_runs.bench_line(run)
     result = Result(run.bench, run.corner, error=error)
-    if error is None and run.returncode not in (0, 1):
+    if error is None and not run.finished:
         result.error = f"signoff exited with {run.returncode}"
     rows = row_lines(run.output, run.corner)
     if result.failed:
         result.rows = {name: rows.get(name, Row(name, "not measured", result.error)) for name in expected}
         return result
     result.printed = printed
-    netlist = run.folder / "spec" / run.bench / run.corner / "cells.spice"
-    if not netlist.is_file() or EXTRACTED not in netlist.read_text()[:400]:
-        raise CrossingError(f"{netlist} is not the extracted core")
+    recorded_runs.check_extraction(run.folder / "spec" / run.bench / run.corner, CrossingError)
     values = row_values(run.folder / "spec" / "values.csv", run.corner)
     for name in expected:
         if name not in rows:
@@ -195,37 +138,6 @@ def figure_text(row, unit):
 
 
 # DOCUMENT
-def provenance():
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise CrossingError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("diff", "--name-only", "HEAD").split()
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return commit, changed, started
-
-
-def run_command(make, script, argv):
-    """The command that made a record: the make target when make ran it, else the script's own line."""
-    if os.environ.get("MAKELEVEL"):
-        return make
-    return " ".join(["python3", script, *argv])
-
-
-def tree_provenance():
-    """Text naming the tree that a recorded run ran on, and its start time."""
-    commit, changed, started = provenance()
-    return tree_text(commit, changed), started
-
-
-def tree_text(commit, changed):
-    if not changed:
-        return f"commit {commit}"
-    return f"the working tree of commit {commit}, which differed from it in {', '.join(changed)}"
-
-
 def corner_text(corner):
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
     passives = f"{res} resistors and capacitors" if res == cap else f"{res} resistors, {cap} capacitors"
@@ -233,15 +145,14 @@ def corner_text(corner):
 
 
 def crossing_section(name, corner, results, limits):
-    lines = [f"## {name}", "", f"{CROSSINGS[name].capitalize()} ({corner_text(corner)}).", "",
-             "| block | bench | row | limit | figure | status |", "|---|---|---|---|---|---|"]
+    rows = []
     notes = []
     for result in results:
         for row in limit_rows(result.bench, limits):
             judged = result.rows[row["name"]]
             status = "failed" if result.failed else judged.status
-            lines.append(f"| {BENCHES[result.bench]} | {result.bench} | {row['name']} | {limit_text(row)} | "
-                         f"{figure_text(judged, row.get('unit', ''))} | {status} |")
+            rows.append([BENCHES[result.bench], result.bench, row["name"], limit_text(row),
+                         figure_text(judged, row.get("unit", "")), status])
             if not result.failed and judged.status == "not measured":
                 notes.append(f"Row {row['name']} was not measured: {judged.detail}")
         if result.failed:
@@ -251,79 +162,67 @@ def crossing_section(name, corner, results, limits):
                 raise CrossingError(f"the trim bench printed no code, search code or model IIP3 at {name}")
             notes.append(f"The trim search picked code {result.printed['search_code']:.0f} and the trim kept code "
                          f"{result.printed['code']:.0f}, where the model read {result.printed['iip3_model_dbm']:.2f} dBm.")
+    lines = [f"## {name}", "", f"{CROSSINGS[name].capitalize()} ({corner_text(corner)}).", ""]
+    lines += recorded_runs.table(["block", "bench", "row", "limit", "figure", "status"], rows)
     return lines + [""] + [f"- {note}" for note in notes] + [""]
 
 
-def report(results, corners, limits, command, commit, changed, started):
+def report(results, corners, limits, record):
     lines = [
         "# Benches at the crossings of the specification's ranges",
         "",
-        f"Written by tools/crossings.py (`{command}`). Do not edit by hand.",
+        recorded_runs.written_by("tools/crossings.py", record.command),
         "",
-        f"We ran `{command}` on {tree_text(commit, changed)}, starting at {started}. "
+        f"{recorded_runs.ran(record.command, record.tree, record.started)}. "
         "Every figure comes from the extracted layout of noolin_core, each bench run once by "
-        f"`signoff sim {CONFIG} BENCH --corner CROSSING`.",
+        f"`signoff sim {recorded_runs.CONFIG} BENCH --corner CROSSING`.",
         "",
         "The crossings are the corners of the supply, temperature, process and passive ranges that "
         "the signed-off corners (tt, ss_hot, ss_cold, ff_cold) leave out. Each block runs its shortest "
         "bench, and every row that holds at every corner is listed with its limit. Rows bound to the "
         "typical corner alone are left out.",
         "",
-        "| crossing | case | process | supply (V) | temperature (C) | resistors | capacitors |",
-        "|---|---|---|---|---|---|---|",
     ]
+    rows = []
     for name in CROSSINGS:
         corner = corners[name]
-        lines.append(f"| {name} | {CROSSINGS[name]} | {corner['process']} | {corner['vdd']:g} | "
-                     f"{corner['temp']:g} | {corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
+        rows.append([name, CROSSINGS[name], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                     corner.get("res", "typ"), corner.get("cap", "typ")])
+    lines += recorded_runs.table(["crossing", "case", "process", "supply (V)", "temperature (C)", "resistors",
+                                  "capacitors"], rows)
     lines.append("")
     for name in CROSSINGS:
         lines += crossing_section(name, corners[name], [r for r in results if r.corner == name], limits)
     return "\n".join(lines).rstrip() + "\n"
 
 
-def load(path):
-    with open(ROOT / path, "rb") as handle:
-        return tomllib.load(handle)
-
-
 def crossing_corners():
-    corners = {corner["name"]: corner for corner in load(CONFIG).get("corner", [])}
+    corners = {corner["name"]: corner for corner in recorded_runs.load(recorded_runs.CONFIG).get("corner", [])}
     missing = sorted(set(CROSSINGS) - set(corners))
     if missing:
-        raise CrossingError(f"{CONFIG} lacks the crossings {missing}")
+        raise CrossingError(f"{recorded_runs.CONFIG} lacks the crossings {missing}")
     return corners
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="each block's shortest bench at the crossings")
-    parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--report", default="doc/runs/crossings.md")
+    recorded_runs.add_record_options(parser, "build/crossings", "doc/runs/crossings.md")
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
 
-    limits = load(LIMITS)
+    limits = recorded_runs.load(recorded_runs.LIMITS)
     corners = crossing_corners()
-    commit, changed, started = provenance()
+    record = recorded_runs.provenance("make crossings")
     out = (ROOT / arguments.out).resolve()
     # The trim runs go first, so that two workers finish together.
-    jobs = [(bench, name, out / name / bench) for bench in reversed(BENCHES) for name in CROSSINGS]
-    runs = run_all(jobs, arguments.workers)
+    jobs = [recorded_runs.Job(bench, name, out / name / bench) for bench in reversed(BENCHES) for name in CROSSINGS]
+    runs = recorded_runs.run_all(jobs, arguments.workers)
     results = [read_run(run, [row["name"] for row in limit_rows(run.bench, limits)]) for run in runs]
     results.sort(key=lambda result: list(BENCHES).index(result.bench))
-    text = report(results, corners, limits, "make crossings", commit, changed, started)
-    (ROOT / arguments.report).write_text(text)
-    print(text)
+    text = report(results, corners, limits, record)
     failed = [f"{result.bench} at {result.corner}" for result in results if result.failed]
-    if failed:
-        print(f"crossings: failed runs, recorded in {arguments.report}: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return recorded_runs.publish(text, arguments.report, "crossings", failed)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (CrossingError, OSError) as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        sys.exit(1)
+    recorded_runs.exit_with(main, "crossings")

@@ -5,18 +5,13 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import crossings  # noqa: E402
+import recorded_runs  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "tools/recorded_runs.toml"
-LIMITS = ROOT / "signoff" / "noolin.limits.toml"
-EXTRACTED = "extracted by Magic"
+ROOT = recorded_runs.ROOT
 
 FREQUENCY_BENCH = "frequency"
 FREQUENCY_DONE = "frequency sweep done"
@@ -27,9 +22,8 @@ FIGURE_NAMES = {"gain": "gain", "s11": "S11", "nf": "NF"}
 LIMIT_ROWS = {"gain": "gain", "s11": "s11", "nf": "nf"}
 CODES = range(16)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^(gain|s11|nf)_db_(\d+) = ({NUMBER}|[-+]?nan|[-+]?inf)\s*$", re.I)
-CODE_APPLIED = re.compile(rf"^code_applied = ({NUMBER})\s*$")
+# nan and inf are read here so that they fail with the figure and frequency named
+PRINTED = re.compile(rf"^(gain|s11|nf)_db_(\d+) = ({recorded_runs.FLOAT})\s*$", re.I)
 CODE_PRINTED = re.compile(r"^code = (\d+)\s*$")
 COMMIT = re.compile(r"\b(working tree of )?commit ([0-9a-f]{7,40})\b")
 
@@ -39,16 +33,11 @@ DPI = 100
 CORNER_COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(recorded_runs.RunError):
     pass
 
 
 # LIMITS AND CORNERS
-def load_limits(path=LIMITS):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
-
-
 def signed_off_corners(limits):
     names = [corner["name"] for corner in limits.get("corner", [])]
     if not names:
@@ -116,8 +105,7 @@ def run_log_curve(text, corner, code):
     """Gain, S11 and NF by frequency from the frequency bench's log."""
     if FREQUENCY_DONE not in text:
         raise DatasheetError(f"the frequency run at {corner} stops before its end")
-    applied = [CODE_APPLIED.match(line.strip()) for line in text.splitlines()]
-    applied = [float(match.group(1)) for match in applied if match]
+    applied = [value for name, value in recorded_runs.printed_pairs(text) if name == "code_applied"]
     if len(applied) != 1 or abs(applied[0] - code) > 1e-3:
         raise DatasheetError(f"the frequency run at {corner} applied code {applied}, expected {code}")
     found = {figure: {} for figure in FIGURES}
@@ -141,22 +129,11 @@ def run_log_curve(text, corner, code):
     return Curve(corner, code, frequencies, {figure: [found[figure][mhz] for mhz in frequencies] for figure in FIGURES})
 
 
-def simulate_frequency(corner, code, out):
-    out.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, FREQUENCY_BENCH, "--corner", corner, "--at", f"code={code}",
-               "-j", "1", "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    out.with_suffix(".log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    return result.returncode
-
-
 def read_frequency_run(out, corner, code):
     found = sorted((Path(out) / "spec" / FREQUENCY_BENCH).glob(f"{corner}_code_*"))
     if len(found) != 1:
         raise DatasheetError(f"{out} holds {len(found)} frequency runs at {corner}, expected one")
-    netlist = found[0] / "cells.spice"
-    if not netlist.is_file() or EXTRACTED not in netlist.read_text()[:400]:
-        raise DatasheetError(f"{netlist} is not the extracted core")
+    recorded_runs.check_extraction(found[0], DatasheetError)
     log = found[0] / "run.log"
     if not log.is_file():
         raise DatasheetError(f"{log} was not written")
@@ -167,39 +144,39 @@ def frequency_report(curves, command, tree, started, code_source):
     lines = [
         "# Gain, S11 and NF against frequency at every signed-off corner",
         "",
-        f"Written by tools/datasheet_plots.py (`{command}`). Do not edit by hand.",
+        recorded_runs.written_by("tools/datasheet_plots.py", command),
         "",
-        f"We ran `{command}` on {tree}, starting at {started}. Every figure comes from the extracted layout "
-        f"of noolin_core, by `signoff sim {CONFIG} {FREQUENCY_BENCH} --corner CORNER --at code=N` at {code_source}.",
+        f"{recorded_runs.ran(command, tree, started)}. Every figure comes from the extracted layout of noolin_core, "
+        f"by `signoff sim {recorded_runs.CONFIG} {FREQUENCY_BENCH} --corner CORNER --at code=N` at {code_source}.",
         "",
         "Gain is the voltage gain from the incident wave at the 50-ohm input to the mixer load, and S11 is read "
         "with the mixer load alone at out, as in the S-parameter bench. NF comes from .noise with the Sparse "
         "solver, referred to a 290 K source. The band is 6.0 to 8.5 GHz.",
         "",
-        "| corner | code | lowest gain in the band (dB) | highest S11 in the band (dB) | highest NF in the band (dB) |",
-        "|---|---|---|---|---|",
     ]
-    for curve in curves:
-        lines.append(f"| {curve.corner} | {curve.code} | {min(curve.band('gain')):.2f} | "
-                     f"{max(curve.band('s11')):.2f} | {max(curve.band('nf')):.2f} |")
+    rows = [[curve.corner, str(curve.code), f"{min(curve.band('gain')):.2f}", f"{max(curve.band('s11')):.2f}",
+             f"{max(curve.band('nf')):.2f}"] for curve in curves]
+    lines += recorded_runs.table(["corner", "code", "lowest gain in the band (dB)", "highest S11 in the band (dB)",
+                                  "highest NF in the band (dB)"], rows)
     heading = ["frequency (GHz)"]
     for curve in curves:
         heading += [f"{curve.corner} {FIGURE_NAMES[figure]} (dB)" for figure in FIGURES]
-    lines += ["", "| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     frequencies = curves[0].megahertz
     for curve in curves:
         if curve.megahertz != frequencies:
             raise DatasheetError(f"the run at {curve.corner} holds other frequencies than at {curves[0].corner}")
+    rows = []
     for index, mhz in enumerate(frequencies):
         cells = [f"{mhz / 1000:.2f}"]
         for curve in curves:
             cells += [f"{curve.values[figure][index]:.2f}" for figure in FIGURES]
-        lines.append("| " + " | ".join(cells) + " |")
+        rows.append(cells)
+    lines += [""] + recorded_runs.table(heading, rows)
     return "\n".join(lines) + "\n"
 
 
 def run_frequency(arguments):
-    limits = load_limits()
+    limits = recorded_runs.load(recorded_runs.LIMITS)
     corners = signed_off_corners(limits)
     if arguments.codes:
         codes = parse_codes(arguments.codes, corners)
@@ -207,21 +184,17 @@ def run_frequency(arguments):
     else:
         codes = signoff_codes(arguments.signoff, corners)
         code_source = f"the code that the trim bench printed at each corner in the sign-off run in {arguments.signoff}"
-    tree, started = crossings.tree_provenance()
+    command = recorded_runs.run_command("make frequency" + (f" CODES={arguments.codes}" if arguments.codes else ""),
+                                        "tools/datasheet_plots.py", arguments.argv)
+    record = recorded_runs.provenance(command)
     out = (ROOT / arguments.out).resolve()
-    jobs = [(corner, codes[corner], out / corner) for corner in corners]
-    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        returns = list(pool.map(lambda job: simulate_frequency(*job), jobs))
-    for (corner, _code, folder), returned in zip(jobs, returns):
-        if returned not in (0, 1):
-            raise DatasheetError(f"signoff sim exited with {returned} at {corner}; see {folder.with_suffix('.log')}")
-    curves = [read_frequency_run(folder, corner, code) for corner, code, folder in jobs]
-    command = crossings.run_command("make frequency" + (f" CODES={arguments.codes}" if arguments.codes else ""),
-                                    "tools/datasheet_plots.py", arguments.argv)
-    text = frequency_report(curves, command, tree, started, code_source)
-    (ROOT / arguments.report).write_text(text)
-    print(text)
-    return 0
+    jobs = [recorded_runs.Job(FREQUENCY_BENCH, corner, out / corner, {"code": codes[corner]}) for corner in corners]
+    for run in recorded_runs.run_all(jobs, arguments.workers):
+        if not run.finished:
+            raise DatasheetError(f"signoff sim exited with {run.returncode} at {run.corner}; see {run.log}")
+    curves = [read_frequency_run(job.folder, job.corner, job.at["code"]) for job in jobs]
+    text = frequency_report(curves, record.command, record.tree, record.started, code_source)
+    return recorded_runs.publish(text, arguments.report, "datasheet_plots")
 
 
 # MARKDOWN TABLES
@@ -603,7 +576,7 @@ def mismatch_plot(plt, after, before, limit, run, source, path):
 
 
 def run_plots(arguments):
-    limits = load_limits()
+    limits = recorded_runs.load(recorded_runs.LIMITS)
     corners = signed_off_corners(limits)
     frequency, frequency_run = read_frequency(ROOT / arguments.frequency, corners)
     codes, code_run = read_iip3_sweep(ROOT / arguments.iip3, corners)
@@ -633,8 +606,7 @@ def main(argv=None):
     frequency = commands.add_parser("frequency", help="gain, S11 and NF against frequency at every corner")
     frequency.add_argument("--signoff", default="build/signoff/noolin", help="sign-off run that picked the codes")
     frequency.add_argument("--codes", default=None, help="tt=6,ss_hot=10,... in place of the sign-off run's")
-    frequency.add_argument("--out", default="build/frequency")
-    frequency.add_argument("--report", default="doc/runs/frequency.md")
+    recorded_runs.add_record_options(frequency, "build/frequency", "doc/runs/frequency.md")
     frequency.add_argument("--workers", type=int, default=2)
     plots = commands.add_parser("plots", help="the datasheet's PNGs from the recorded runs")
     plots.add_argument("--signoff", default="build/signoff/noolin", help="sign-off run with the mismatch samples")
@@ -653,8 +625,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (DatasheetError, crossings.CrossingError, OSError) as error:
-        print(f"datasheet_plots: {error}", file=sys.stderr)
-        sys.exit(1)
+    recorded_runs.exit_with(main, "datasheet_plots")

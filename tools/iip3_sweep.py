@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import crossings  # noqa: E402
+import recorded_runs  # noqa: E402
 
-ROOT = crossings.ROOT
+ROOT = recorded_runs.ROOT
 BENCH = "curve"
 CODES = range(16)
 # The printed figures carry five digits, the log two decimals.
@@ -16,12 +16,12 @@ AGREEMENT_DB = 0.01
 
 PICKED = re.compile(r"^picked code (\d+), model (\S+) dBm")
 TABLE_HEADER = re.compile(r"^code\s+two-tone \(dBm\)\s+low\s+high\s+model \(dBm\)\s+low\s+high\s*$")
-TABLE_ROW = re.compile(rf"^\s*(\d+)((?:\s+(?:{crossings.NUMBER})){{6}})\s*$")
+TABLE_ROW = re.compile(rf"^\s*(\d+)((?:\s+(?:{recorded_runs.FLOAT})){{6}})\s*$")
 # The table ends at the bench's closing lines
 TABLE_END = ("whole bench took", "at 7.25 GHz", "noise figure at 7.25 GHz")
 
 
-class SweepError(RuntimeError):
+class SweepError(recorded_runs.RunError):
     pass
 
 
@@ -88,13 +88,11 @@ def pick_loss(curve):
 
 
 def read_curve(run):
-    printed, error = crossings.bench_line(run.output, BENCH, run.corner)
+    printed, error = recorded_runs.bench_line(run)
     if error is not None:
         return Curve(run.corner, error=error)
     folder = run.folder / "spec" / BENCH / run.corner
-    netlist = folder / "cells.spice"
-    if not netlist.is_file() or crossings.EXTRACTED not in netlist.read_text()[:400]:
-        raise SweepError(f"{netlist} is not the extracted core")
+    recorded_runs.check_extraction(folder, SweepError)
     log = folder / "trim.log"
     if not log.is_file():
         raise SweepError(f"{log} was not written")
@@ -123,7 +121,7 @@ def table(curves):
     heading = ["code"]
     for curve in curves:
         heading += [f"{curve.corner} two-tone", f"{curve.corner} model"]
-    lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    rows = []
     for code in CODES:
         cells = [str(code)]
         for curve in curves:
@@ -132,7 +130,7 @@ def table(curves):
                 continue
             picked = code == curve.picked
             cells += [cell(curve.two_tone[code], picked), cell(curve.predicted.get(code), picked)]
-        lines.append("| " + " | ".join(cells) + " |")
+        rows.append(cells)
     summary = {"picked by the search": lambda c: c.picked,
                "highest two-tone at": lambda c: best_code(c.two_tone),
                "two-tone given away by the pick (dB)": lambda c: f"{pick_loss(c):.2f}"}
@@ -140,21 +138,21 @@ def table(curves):
         cells = [label]
         for curve in curves:
             cells += (["failed", ""] if curve.error is not None else [str(pick(curve)), ""])
-        lines.append("| " + " | ".join(cells) + " |")
-    return lines
+        rows.append(cells)
+    return recorded_runs.table(heading, rows)
 
 
-def report(curves, command, commit, changed, started, read_only=False):
-    ran = (f"We read the runs that `make iip3-sweep` had left in build/sweep again with `{command}` on "
-           f"{crossings.tree_text(commit, changed)}, at {started}." if read_only else
-           f"We ran `{command}` on {crossings.tree_text(commit, changed)}, starting at {started}.")
+def report(curves, record, read_only=False):
+    ran = (f"We read the runs that `make iip3-sweep` had left in build/sweep again with `{record.command}` on "
+           f"{record.tree}, at {record.started}." if read_only else
+           f"{recorded_runs.ran(record.command, record.tree, record.started)}.")
     lines = [
         "# IIP3 against code at every signed-off corner",
         "",
-        f"Written by tools/iip3_sweep.py (`{command}`). Do not edit by hand.",
+        recorded_runs.written_by("tools/iip3_sweep.py", record.command),
         "",
         f"{ran} Every figure comes from the extracted layout of noolin_core, by the trim bench with a transistor "
-        f"two-tone at every code after its search (`signoff sim {crossings.CONFIG} {BENCH} --corner CORNER`, "
+        f"two-tone at every code after its search (`signoff sim {recorded_runs.CONFIG} {BENCH} --corner CORNER`, "
         "which runs `tools/trim.py --curve`).",
         "",
         "Each two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, and its IIP3 is the lower of the two "
@@ -172,50 +170,41 @@ def report(curves, command, commit, changed, started, read_only=False):
 
 def saved_run(folder, corner):
     """A run from its saved output, whose first line is the command that made it."""
-    log = folder.with_suffix(".log")
+    log = recorded_runs.log_file(folder)
     if not log.is_file():
         raise SweepError(f"{log} was not written")
     command, _, output = log.read_text().partition("\n")
     if BENCH not in command.split() or corner not in command.split():
         raise SweepError(f"{log} holds a run of another bench or corner: {command}")
-    return crossings.Run(BENCH, corner, folder, 0, output)
+    return recorded_runs.Run(BENCH, corner, folder, 0, output)
 
 
 def signed_off_corners():
-    return [corner["name"] for corner in crossings.load(crossings.LIMITS)["corner"]]
+    return [corner["name"] for corner in recorded_runs.load(recorded_runs.LIMITS)["corner"]]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor IIP3 at every code and signed-off corner")
-    parser.add_argument("--out", default="build/sweep")
-    parser.add_argument("--report", default="doc/runs/iip3_sweep.md")
+    recorded_runs.add_record_options(parser, "build/sweep", "doc/runs/iip3_sweep.md")
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--read-only", action="store_true",
                         help="read the runs already in --out instead of running them again")
     arguments = parser.parse_args(argv)
 
     corners = signed_off_corners()
-    commit, changed, started = crossings.provenance()
+    command = "python3 tools/iip3_sweep.py --read-only" if arguments.read_only else "make iip3-sweep"
+    record = recorded_runs.provenance(command)
     out = (ROOT / arguments.out).resolve()
     if arguments.read_only:
         runs = [saved_run(out / corner, corner) for corner in corners]
     else:
-        runs = crossings.run_all([(BENCH, corner, out / corner) for corner in corners], arguments.workers)
+        runs = recorded_runs.run_all([recorded_runs.Job(BENCH, corner, out / corner) for corner in corners],
+                                     arguments.workers)
     curves = [read_curve(run) for run in runs]
-    command = "python3 tools/iip3_sweep.py --read-only" if arguments.read_only else "make iip3-sweep"
-    text = report(curves, command, commit, changed, started, arguments.read_only)
-    (ROOT / arguments.report).write_text(text)
-    print(text)
+    text = report(curves, record, arguments.read_only)
     failed = [curve.corner for curve in curves if curve.error is not None]
-    if failed:
-        print(f"iip3_sweep: failed runs, recorded in {arguments.report}: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return recorded_runs.publish(text, arguments.report, "iip3_sweep", failed)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SweepError, crossings.CrossingError, OSError) as error:
-        print(f"iip3_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    recorded_runs.exit_with(main, "iip3_sweep")

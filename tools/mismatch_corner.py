@@ -8,10 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import crossings  # noqa: E402
+import recorded_runs  # noqa: E402
 import spice  # noqa: E402
 
-ROOT = crossings.ROOT
+ROOT = recorded_runs.ROOT
 BENCH = "mismatch"
 ROW = "iip3_mismatch"
 # Codes that leave the RF design a code or two to move the peak either way
@@ -22,7 +22,7 @@ FIGURES = ("code", "iip3_trimmed_dbm", "iip3_untrimmed_dbm")
 AGREEMENT_DB = 0.006
 
 
-class MismatchError(RuntimeError):
+class MismatchError(recorded_runs.RunError):
     pass
 
 
@@ -63,9 +63,7 @@ def read_sample(seed, printed_text, log_text):
 
 def read_folder(folder, seed):
     folder = Path(folder)
-    netlist = folder / "cells.spice"
-    if not netlist.is_file() or crossings.EXTRACTED not in netlist.read_text()[:400]:
-        raise MismatchError(f"{netlist} is not the extracted core")
+    recorded_runs.check_extraction(folder, MismatchError)
     texts = [path.read_text() if path.is_file() else None for path in (folder / "command.log", folder / "mismatch.log")]
     return read_sample(seed, *texts)
 
@@ -115,7 +113,7 @@ def report(samples, corner, command, tree, started, out, read_again=None):
     """read_again is the command that read a run made by `command` again, where one did."""
     summary = summarise(samples)
     failed = [sample for sample in samples if sample.error is not None]
-    ran = f"We ran `{command}` on {tree}, starting at {started}, with its runs in {out}."
+    ran = f"{recorded_runs.ran(command, tree, started)}, with its runs in {out}."
     if read_again:
         ran += f" We read those runs again with `{read_again}`."
     codes = summary.codes
@@ -123,23 +121,22 @@ def report(samples, corner, command, tree, started, out, read_again=None):
     lines = [
         f"# Mismatch run at {corner}",
         "",
-        f"Written by tools/mismatch_corner.py (`{command}`). Do not edit by hand.",
+        recorded_runs.written_by("tools/mismatch_corner.py", command),
         "",
-        f"{ran} Each sample is one run of the mismatch bench by `signoff sim {crossings.CONFIG} {BENCH} "
+        f"{ran} Each sample is one run of the mismatch bench by `signoff sim {recorded_runs.CONFIG} {BENCH} "
         f"--corner {corner}`, with signoff's fixed seeds 1 to {len(samples)}, as row {ROW} runs it at tt. "
         "The search characterises the extracted layout of noolin_core, and every IIP3 is the Verilog-A model's "
         f"two-tone with that sample's coefficients. The default code is {summary.default}.",
         "",
-        "| sample | picked code | IIP3 after trim (dBm) | IIP3 at the default code (dBm) |",
-        "|---|---|---|---|",
     ]
-    for sample in samples:
-        if sample.error is not None:
-            lines.append(f"| {sample.seed} | failed | failed | failed |")
-        else:
-            lines.append(f"| {sample.seed} | {sample.code} | {sample.trimmed:.2f} | {sample.untrimmed:.2f} |")
+    rows = [[str(sample.seed), "failed", "failed", "failed"] if sample.error is not None else
+            [str(sample.seed), str(sample.code), f"{sample.trimmed:.2f}", f"{sample.untrimmed:.2f}"]
+            for sample in samples]
+    lines += recorded_runs.table(["sample", "picked code", "IIP3 after trim (dBm)", "IIP3 at the default code (dBm)"],
+                                 rows)
     inside = ("Every sample's pick lies within codes {0} to {1}" if not summary.outside else
               "{2} of {3} picks lie outside codes {0} to {1} (samples {4})")
+    # The records write the empty sample cell of the last row as "| |", narrower than table() writes it.
     lines += [
         "",
         "| figure | value | sample |",
@@ -157,7 +154,7 @@ def report(samples, corner, command, tree, started, out, read_again=None):
 
 
 def sample_count():
-    rows = [row for row in crossings.load(crossings.LIMITS)["spec"] if row["name"] == ROW]
+    rows = [row for row in recorded_runs.load(recorded_runs.LIMITS)["spec"] if row["name"] == ROW]
     if len(rows) != 1 or not rows[0].get("samples"):
         raise MismatchError(f"the limits hold no row {ROW} with samples")
     return rows[0]["samples"]
@@ -166,8 +163,7 @@ def sample_count():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the mismatch bench's samples at one corner")
     parser.add_argument("--corner", default="ss_cold")
-    parser.add_argument("--out", default="build/mismatch_ss_cold")
-    parser.add_argument("--report", default="doc/runs/mismatch_ss_cold.md")
+    recorded_runs.add_record_options(parser, "build/mismatch_ss_cold", "doc/runs/mismatch_ss_cold.md")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--read-only", action="store_true",
                         help="read the run already in --out instead of running it again")
@@ -177,11 +173,11 @@ def main(argv=None):
     out = (ROOT / arguments.out).resolve()
     # signoff empties its run folder, so the stamp lies beside it
     stamp = out.with_name(out.name + "_provenance.json")
-    command = crossings.run_command("make mismatch-ss-cold", "tools/mismatch_corner.py",
-                                    sys.argv[1:] if argv is None else argv)
+    command = recorded_runs.run_command("make mismatch-ss-cold", "tools/mismatch_corner.py",
+                                        sys.argv[1:] if argv is None else argv)
     read_again = None
     if arguments.read_only:
-        log = out.with_suffix(".log")
+        log = recorded_runs.log_file(out)
         if not log.is_file() or f"--corner {arguments.corner} " not in log.read_text().partition("\n")[0]:
             raise MismatchError(f"{log} holds no run of {BENCH} at {arguments.corner}")
         if not stamp.is_file():
@@ -189,26 +185,18 @@ def main(argv=None):
         read_again = command
         command, tree, started = json.loads(stamp.read_text())
     else:
-        tree, started = crossings.tree_provenance()
+        record = recorded_runs.provenance(command)
+        tree, started = record.tree, record.started
         out.parent.mkdir(parents=True, exist_ok=True)
         stamp.write_text(json.dumps([command, tree, started]))
-        run = crossings.simulate(BENCH, arguments.corner, out, arguments.cores)
-        if run.returncode not in (0, 1):
-            raise MismatchError(f"signoff exited with {run.returncode}; see {out.with_suffix('.log')}")
+        run = recorded_runs.simulate(recorded_runs.Job(BENCH, arguments.corner, out, cores=arguments.cores))
+        if not run.finished:
+            raise MismatchError(f"signoff exited with {run.returncode}; see {run.log}")
     results = read_run(out, arguments.corner, samples)
     text = report(results, arguments.corner, command, tree, started, arguments.out, read_again)
-    (ROOT / arguments.report).write_text(text)
-    print(text)
     failed = [str(sample.seed) for sample in results if sample.error is not None]
-    if failed:
-        print(f"mismatch_corner: failed samples, recorded in {arguments.report}: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return recorded_runs.publish(text, arguments.report, "mismatch_corner", failed, "samples")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MismatchError, crossings.CrossingError, OSError) as error:
-        print(f"mismatch_corner: {error}", file=sys.stderr)
-        sys.exit(1)
+    recorded_runs.exit_with(main, "mismatch_corner")

@@ -3,22 +3,18 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import crossings  # noqa: E402
 import iip3  # noqa: E402
+import recorded_runs  # noqa: E402
 import trim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "tools/recorded_runs.toml"
+ROOT = recorded_runs.ROOT
 BENCH = "power_sweep"
 CORNER = "tt"
-EXTRACTED = "extracted by Magic"
 DONE = "power sweep done"
 LOAD_OHMS = 50.0
 COMPRESSION_DB = 1.0
@@ -27,11 +23,9 @@ ONE_TONE = 7.25e9
 ONE_TONE_WINDOW = 8e-9
 ONE_TONE_POINTS = 4000
 WAVEFORM = re.compile(r"^(one_tone|two_tone)_([-+]?\d+)\.txt$")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 
-class SweepError(RuntimeError):
+class SweepError(recorded_runs.RunError):
     pass
 
 
@@ -131,15 +125,6 @@ def run_folder(out):
     return found[0]
 
 
-def printed_values(log_text):
-    values = {}
-    for line in log_text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def waveforms(folder, kind):
     """Input power and path of every waveform of one kind, lowest power first."""
     found = []
@@ -153,16 +138,15 @@ def waveforms(folder, kind):
 def read_run(folder, code, tones):
     """Readings of one run, checked to be of the extracted core at the code and tone count asked for."""
     folder = Path(folder)
-    netlist = folder / "cells.spice"
-    if not netlist.is_file() or EXTRACTED not in netlist.read_text()[:400]:
-        raise SweepError(f"{netlist} is not the extracted core")
+    recorded_runs.check_extraction(folder, SweepError)
     log = folder / "run.log"
     if not log.is_file():
         raise SweepError(f"{log} was not written")
     text = log.read_text()
     if DONE not in text:
         raise SweepError(f"{log} stops before the end of the sweep")
-    values = printed_values(text)
+    # A name printed twice counts at its last line
+    values = dict(recorded_runs.printed_pairs(text))
     for name, wanted in (("code_applied", code), ("tones_applied", tones)):
         if name not in values:
             raise SweepError(f"{log} holds no {name}")
@@ -207,20 +191,9 @@ def post(folder):
 
 
 # RUNNING
-@dataclass
-class Job:
-    code: int
-    tones: int
-    out: Path
-
-
-def simulate(job):
-    job.out.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"code={job.code}",
-               "--at", f"tones={job.tones}", "-j", "1", "--out", str(job.out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    job.out.with_suffix(".log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    return result.returncode
+def job(code, tones, out):
+    kind = "two_tone" if tones == 2 else "one_tone"
+    return recorded_runs.Job(BENCH, CORNER, out / f"code_{code}_{kind}", {"code": code, "tones": tones})
 
 
 # DOCUMENT
@@ -241,10 +214,10 @@ def report(two_tone, one_tone, compression, codes, command, tree, started):
     lines = [
         "# Output levels against input power at tt",
         "",
-        f"Written by tools/power_sweep.py (`{command}`). Do not edit by hand.",
+        recorded_runs.written_by("tools/power_sweep.py", command),
         "",
-        f"We ran `{command}` on {tree}, starting at {started}. Every figure comes from the extracted "
-        f"layout of noolin_core at tt, by `signoff sim {CONFIG} {BENCH} --corner tt --at code=N --at tones=T`.",
+        f"{recorded_runs.ran(command, tree, started)}. Every figure comes from the extracted layout of noolin_core "
+        f"at tt, by `signoff sim {recorded_runs.CONFIG} {BENCH} --corner tt --at code=N --at tones=T`.",
         "",
         "Each input power is the available power of one tone from a 50-ohm source. Each output level is the "
         "power that the line in v(out) would deliver into 50 ohm, with the mixer load in place, so output "
@@ -256,28 +229,28 @@ def report(two_tone, one_tone, compression, codes, command, tree, started):
         "",
         "## Two tones",
         "",
-        f"| input (dBm) | code {default} fundamental (dBm) | code {default} third-order (dBm) | code {default} IIP3 (dBm) "
-        f"| code {off} fundamental (dBm) | code {off} third-order (dBm) | code {off} IIP3 (dBm) |",
-        "|---|---|---|---|---|---|---|",
     ]
+    heading = ["input (dBm)"] + [f"code {code} {figure}" for code in codes
+                                 for figure in ("fundamental (dBm)", "third-order (dBm)", "IIP3 (dBm)")]
     by_power = [{reading.pin_dbm: reading for reading in two_tone[code]} for code in codes]
+    rows = []
     for pin_dbm in sorted(set(by_power[0]) | set(by_power[1])):
         cells = [f"{pin_dbm:g}"]
         for readings in by_power:
             reading = readings.get(pin_dbm)
             cells += ["none"] * 3 if reading is None else \
                 [level(reading.fundamental_dbm), level(reading.third_dbm), level(reading.iip3_dbm)]
-        lines.append("| " + " | ".join(cells) + " |")
+        rows.append(cells)
+    lines += recorded_runs.table(heading, rows)
 
-    lines += ["", f"## Code {default} against code {off}", "",
-              f"| input (dBm) | IIP3 of code {default} less that of code {off} (dB) |", "|---|---|"]
-    for pin_dbm in sorted(set(by_power[0]) & set(by_power[1])):
-        lines.append(f"| {pin_dbm:g} | {by_power[0][pin_dbm].iip3_dbm - by_power[1][pin_dbm].iip3_dbm:.2f} |")
+    lines += ["", f"## Code {default} against code {off}", ""]
+    rows = [[f"{pin_dbm:g}", f"{by_power[0][pin_dbm].iip3_dbm - by_power[1][pin_dbm].iip3_dbm:.2f}"]
+            for pin_dbm in sorted(set(by_power[0]) & set(by_power[1]))]
+    lines += recorded_runs.table(["input (dBm)", f"IIP3 of code {default} less that of code {off} (dB)"], rows)
 
-    lines += ["", f"## One tone at code {default}", "",
-              "| input (dBm) | output (dBm) | gain (dB) |", "|---|---|---|"]
-    for reading in one_tone:
-        lines.append(f"| {reading.pin_dbm:g} | {level(reading.output_dbm)} | {level(reading.gain_db)} |")
+    lines += ["", f"## One tone at code {default}", ""]
+    rows = [[f"{reading.pin_dbm:g}", level(reading.output_dbm), level(reading.gain_db)] for reading in one_tone]
+    lines += recorded_runs.table(["input (dBm)", "output (dBm)", "gain (dB)"], rows)
     lines.append("")
     highest = max(reading.pin_dbm for reading in one_tone)
     if compression is None:
@@ -285,22 +258,20 @@ def report(two_tone, one_tone, compression, codes, command, tree, started):
                      f"{highest:g} dBm, so the input-referred 1-dB compression point lies above {highest:g} dBm "
                      "and is not measured.")
     else:
-        lines += [
-            "| figure | value |", "|---|---|",
-            f"| small-signal gain, at the lowest input | {compression.small_signal_gain_db:.2f} dB |",
-            f"| input-referred 1-dB compression point | {compression.input_dbm:.2f} dBm |",
-            f"| output level there | {compression.output_dbm:.2f} dBm |",
-            "",
-            "The compression point is interpolated linearly in input power between the two readings around it.",
-        ]
+        lines += recorded_runs.table(["figure", "value"], [
+            ["small-signal gain, at the lowest input", f"{compression.small_signal_gain_db:.2f} dB"],
+            ["input-referred 1-dB compression point", f"{compression.input_dbm:.2f} dBm"],
+            ["output level there", f"{compression.output_dbm:.2f} dBm"],
+        ])
+        lines += ["",
+                  "The compression point is interpolated linearly in input power between the two readings around it."]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="output levels against input power at tt, extracted")
     parser.add_argument("--post", action="store_true", help="read one run in $SIGNOFF_DIR and print its levels")
-    parser.add_argument("--out", default="build/power_sweep")
-    parser.add_argument("--report", default="doc/runs/power_sweep.md")
+    recorded_runs.add_record_options(parser, "build/power_sweep", "doc/runs/power_sweep.md")
     parser.add_argument("--code", type=int, default=None, help="trimmed code, the default code by default")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--read-only", action="store_true", help="read the runs already in --out")
@@ -315,39 +286,34 @@ def main(argv=None):
 
     out = (ROOT / arguments.out).resolve()
     stamp = out / "provenance.json"
+    command = recorded_runs.run_command("make power-sweep", "tools/power_sweep.py",
+                                        sys.argv[1:] if argv is None else argv)
     if arguments.read_only:
         if not stamp.is_file():
             raise SweepError(f"{stamp} was not written, so the runs in {out} are not of this command")
         tree, started, default = json.loads(stamp.read_text())
     else:
         default = trim.default_code() if arguments.code is None else arguments.code
-        tree, started = crossings.tree_provenance()
+        record = recorded_runs.provenance(command)
+        tree, started = record.tree, record.started
         out.mkdir(parents=True, exist_ok=True)
         stamp.write_text(json.dumps([tree, started, default]))
     codes = (default, 0)
     # The longest run goes first, so that two workers finish together.
-    jobs = [Job(default, 1, out / f"code_{default}_one_tone")] + [Job(code, 2, out / f"code_{code}_two_tone") for code in codes]
+    jobs = [job(default, 1, out)] + [job(code, 2, out) for code in codes]
     if not arguments.read_only:
-        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-            returns = list(pool.map(simulate, jobs))
-        for job, returned in zip(jobs, returns):
-            if returned not in (0, 1):
-                raise SweepError(f"signoff sim exited with {returned} for code {job.code}, {job.tones} tones; "
-                                 f"see {job.out.with_suffix('.log')}")
+        for run, each in zip(recorded_runs.run_all(jobs, arguments.workers), jobs):
+            if not run.finished:
+                raise SweepError(f"signoff sim exited with {run.returncode} for code {each.at['code']}, "
+                                 f"{each.at['tones']} tones; see {run.log}")
 
-    two_tone = {job.code: read_run(run_folder(job.out), job.code, 2) for job in jobs if job.tones == 2}
-    one_tone = read_run(run_folder(jobs[0].out), default, 1)
+    two_tone = {each.at["code"]: read_run(run_folder(each.folder), each.at["code"], 2)
+                for each in jobs if each.at["tones"] == 2}
+    one_tone = read_run(run_folder(jobs[0].folder), default, 1)
     compression = compression_point(one_tone)
-    command = crossings.run_command("make power-sweep", "tools/power_sweep.py", sys.argv[1:] if argv is None else argv)
     text = report(two_tone, one_tone, compression, codes, command, tree, started)
-    (ROOT / arguments.report).write_text(text)
-    print(text)
-    return 0
+    return recorded_runs.publish(text, arguments.report, "power_sweep")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SweepError, trim.TrimError, crossings.CrossingError, iip3.WaveformError, OSError) as error:
-        print(f"power_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    recorded_runs.exit_with(main, "power_sweep", (trim.TrimError, iip3.WaveformError))

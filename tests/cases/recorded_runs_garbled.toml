@@ -1,0 +1,5 @@
+name = "settings"
+
+[[corner]]
+name = "tt
+vdd = 1.2
