@@ -134,7 +134,10 @@ save i(vdd) v(out) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.xbias_idac_g
 let t_start = edge + wake_limit
 let t_stop = t_start + 40/7.25e9
 let t_off = edge - 100n
-tran 2n $&t_stop 0 2n
+* $& writes six digits, 10 ps at 1.3 us, so the run goes on past the window, and the window's
+* measures take its ends by vector name.
+let t_end = t_stop + 20p
+tran 2n $&t_end 0 2n
 
 * OFF CURRENT, over the 100 ns before the edge
 let idd = -i(vdd)
@@ -148,13 +151,13 @@ let outside = outside + (abs(v(xdut.xcore.vb1) - $settled_vb1) gt $band_vb1)
 let outside = outside + (abs(v(xdut.xcore.vb2) - $settled_vb2) gt $band_vb2)
 let outside = outside + (abs(v(xdut.xcore.xbias_idac_gate) - $settled_idac_gate) gt $band_idac_gate)
 let outside = outside + (abs(v(xdut.vpd) - $settled_vpd) gt $band_vpd)
-let last = vecmax((outside gt 0)*time)
-let wake_us = (last - edge)*1e6
+let last = vecmax((outside gt 0)*time) - edge
+let wake_us = (last + abs(last))/2*1e6
 
 * TRIM LEVEL
 * vpd back within half the DAC's smallest step (8.5 mV at ss_cold), printed beside the wake time
-let last = vecmax((abs(v(xdut.vpd) - $settled_vpd) gt 4.25m)*time)
-let trim_settle_us = (last - edge)*1e6
+let last = vecmax((abs(v(xdut.vpd) - $settled_vpd) gt 4.25m)*time) - edge
+let trim_settle_us = (last + abs(last))/2*1e6
 let band_vb1_mv = $band_vb1*1e3
 let band_vb2_mv = $band_vb2*1e3
 let band_idac_gate_mv = $band_idac_gate*1e3
@@ -166,8 +169,8 @@ print off_current_ua wake_us trim_settle_us
 let w = 2*pi*7.25e9
 let in_phase = v(out)*cos(w*time)
 let quadrature = v(out)*sin(w*time)
-meas tran sum_in_phase integ in_phase from=$&t_start to=$&t_stop
-meas tran sum_quadrature integ quadrature from=$&t_start to=$&t_stop
+meas tran sum_in_phase integ in_phase from=t_start to=t_stop
+meas tran sum_quadrature integ quadrature from=t_start to=t_stop
 let amplitude = 2*sqrt(sum_in_phase^2 + sum_quadrature^2)/(t_stop - t_start)
 let incident = sqrt(2*50*1e-6)
 let gain_db = 20*log10(amplitude/incident)

@@ -46,7 +46,9 @@ destroy all
 * TONE THROUGH THE WAKE-UP
 alter ven_hold dc = 0
 save v(out)
-let t_stop = edge + span + 40/7.25e9
+* $& writes six digits, 10 ps at 1 us, so the run goes on past the last window, and the
+* windows' measures take their ends by vector name.
+let t_stop = edge + span + 40/7.25e9 + 20p
 tran 8p $&t_stop 0 8p
 
 let w = 2*pi*7.25e9
@@ -58,8 +60,8 @@ let delay = 0
 while delay le span + 1n
   let t_start = edge + delay
   let t_end = t_start + 40/7.25e9
-  meas tran sum_in_phase integ in_phase from=$&t_start to=$&t_end
-  meas tran sum_quadrature integ quadrature from=$&t_start to=$&t_end
+  meas tran sum_in_phase integ in_phase from=t_start to=t_end
+  meas tran sum_quadrature integ quadrature from=t_start to=t_end
   let gain_db = 20*log10(2*sqrt(sum_in_phase^2 + sum_quadrature^2)/(t_end - t_start)/incident)
   let nanoseconds = floor(delay*1e9 + 0.5)
   echo "gain_db_$&nanoseconds = $&gain_db"
