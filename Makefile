@@ -65,6 +65,11 @@ MISMATCH_OUT ?= build/mismatch_ss_cold
 mismatch-ss-cold: gds model
 	$(PYTHON) tools/mismatch_corner.py --out $(MISMATCH_OUT) --report doc/runs/mismatch_ss_cold.md --cores 2
 
+# The gain of a tone through the wake-up from en at tt and ss_cold, two corners at a time
+.PHONY: wake-envelope
+wake-envelope: gds model
+	$(PYTHON) tools/wake_envelope.py --out build/wake_envelope --report doc/runs/wake_envelope.md --workers 2
+
 # DATASHEET
 # The frequency curves take each corner's trim code from a sign-off run, or from
 # CODES=tt=6,ss_hot=10,... where given.

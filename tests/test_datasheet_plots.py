@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import datasheet_plots as plots  # noqa: E402
 import power_sweep  # noqa: E402
+import wake_envelope  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -254,11 +255,11 @@ def test_plots_are_small_pngs(tmp_path):
     out = tmp_path / "plots"
     plots.main(["plots", "--signoff", str(signoff), "--frequency", str(frequency),
                 "--iip3", str(CASES / "datasheet_iip3_sweep.md"), "--power", str(power_document(tmp_path)),
-                "--out", str(out)])
+                "--wake", str(CASES / "wake_envelope_record.md"), "--out", str(out)])
     import matplotlib.image
     written = sorted(path.name for path in out.iterdir())
     assert written == ["gain_frequency.png", "iip3_code.png", "mismatch_iip3.png", "nf_frequency.png",
-                       "power_sweep.png", "s11_frequency.png"]
+                       "power_sweep.png", "s11_frequency.png", "wake_envelope.png"]
     for name in written:
         path = out / name
         assert path.stat().st_size < 60_000
@@ -279,3 +280,79 @@ def test_iip3_sweep_with_both_rankings_fails(tmp_path):
     path.write_text(text.replace("| ss_hot model |", "| ss_hot predicted |"))
     with pytest.raises(plots.DatasheetError, match="2 kinds of ranking"):
         plots.read_iip3_sweep(path, CORNERS)
+
+
+# WAKE ENVELOPE
+def wake_record(tmp_path, envelopes):
+    path = tmp_path / "wake_envelope.md"
+    path.write_text(wake_envelope.report(envelopes, "make wake-envelope", "commit 146fee3", "now",
+                                         "build/wake_envelope"))
+    return path
+
+
+def wake_run(corner):
+    log = (CASES / f"wake_envelope_{corner}.log").read_text()
+    return wake_envelope.Envelope(corner, *wake_envelope.read_log(log))
+
+
+def test_wake_envelope_record_is_read():
+    found, run = plots.read_wake_envelope(CASES / "wake_envelope_record.md")
+    assert run == "abc1234"
+    assert list(found) == ["tt", "ss_cold"]
+    assert (found["tt"].settled_db, found["ss_cold"].settled_db) == (17.72, 17.10)
+    for curve in found.values():
+        assert curve.delays_ns == [float(delay) for delay in range(0, 1001, 20)]
+    assert found["tt"].gains_db[0] == -42.32 and found["tt"].gains_db[7] == 16.81
+    assert found["ss_cold"].gains_db[25] == 14.73 and found["ss_cold"].gains_db[-1] == 17.08
+
+
+def test_garbled_wake_envelope_record_fails():
+    with pytest.raises(plots.DatasheetError, match=r"wake_envelope_record_garbled.md:27: unreadable number '13.1O'"):
+        plots.read_wake_envelope(CASES / "wake_envelope_record_garbled.md")
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_wake_envelope_record_reads_back_in_either_order(tmp_path, corners):
+    found, run = plots.read_wake_envelope(wake_record(tmp_path, [wake_run(corner) for corner in corners]))
+    assert run == "146fee3" and tuple(found) == corners
+    assert found["ss_cold"].gains_db[7] == 13.10 and found["tt"].gains_db[7] == 16.81
+
+
+def test_wake_envelope_record_with_a_failed_run_fails(tmp_path):
+    failed = wake_envelope.Envelope("ss_cold", error="signoff exited with 2")
+    with pytest.raises(plots.DatasheetError, match="the run at ss_cold failed"):
+        plots.read_wake_envelope(wake_record(tmp_path, [wake_run("tt"), failed]))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| tt | 17.72 |", "| ff_cold | 17.72 |", "holds corners"),
+    ("| ss_cold | 17.10 | within", "| tt | 17.10 | within", "corner tt appears twice"),
+    ("| 160 | 17.07 |", "| 100 | 17.07 |", "do not rise"),
+    ("| 160 | 17.07 | 13.75 |", "| 160 | 17.07 |", "2 cells, expected 3"),
+    ("| tt gain (dB) |", "| tt gain |", "unreadable column"),
+    ("commit abc1234", "an unknown tree", "names no commit"),
+])
+def test_broken_wake_envelope_record_fails(tmp_path, old, new, message):
+    text = (CASES / "wake_envelope_record.md").read_text()
+    assert old in text
+    path = tmp_path / "wake_envelope.md"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(plots.DatasheetError, match=message):
+        plots.read_wake_envelope(path)
+
+
+def test_missing_wake_envelope_record_stops_the_plots(tmp_path):
+    frequency, _text = frequency_document(tmp_path)
+    out = tmp_path / "plots"
+    message = "wake_envelope.md: no such file, so the wake envelope cannot be plotted"
+    with pytest.raises(plots.DatasheetError, match=message):
+        plots.main(["plots", "--signoff", str(tmp_path / "signoff"), "--frequency", str(frequency),
+                    "--iip3", str(CASES / "datasheet_iip3_sweep.md"), "--power", str(power_document(tmp_path)),
+                    "--wake", str(tmp_path / "wake_envelope.md"), "--out", str(out)])
+    assert not out.exists()
+
+
+def test_wake_limit_is_the_row_wake_time():
+    assert plots.wake_limit_us(plots.recorded_runs.load(plots.SIGNOFF_CONFIG)) == 1
+    with pytest.raises(plots.DatasheetError, match="no row wake_time"):
+        plots.wake_limit_us({"spec": [{"name": "wake_time", "max": 1000, "unit": "ns"}]})

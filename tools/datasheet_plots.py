@@ -21,6 +21,7 @@ FIGURES = ("gain", "s11", "nf")
 FIGURE_NAMES = {"gain": "gain", "s11": "S11", "nf": "NF"}
 LIMIT_ROWS = {"gain": "gain", "s11": "s11", "nf": "nf"}
 CODES = range(16)
+SIGNOFF_CONFIG = "signoff/noolin.toml"
 
 # nan and inf are read here so that they fail with the figure and frequency named
 PRINTED = re.compile(rf"^(gain|s11|nf)_db_(\d+) = ({recorded_runs.FLOAT})\s*$", re.I)
@@ -456,6 +457,59 @@ def read_mismatch(path):
     return [after[s] for s in samples], [before[s] for s in samples]
 
 
+# WAKE ENVELOPE
+@dataclass
+class WakeCurve:
+    corner: str
+    settled_db: float
+    delays_ns: list = field(default_factory=list)
+    gains_db: list = field(default_factory=list)
+
+
+def read_wake_envelope(path):
+    """Gain against delay after en rises and the settled gain of every corner of the wake envelope's record."""
+    text = read_text(path, "wake envelope")
+    found = tables(text, path)
+    summary = table_with(found, path, "corner")
+    settled = {}
+    for line, cells in summary.rows:
+        checked_cells(summary, line, cells)
+        if "failed" in cells:
+            raise DatasheetError(f"{path}:{line}: the run at {cells[0]} failed")
+        if cells[0] in settled:
+            raise DatasheetError(f"{path}:{line}: corner {cells[0]} appears twice")
+        settled[cells[0]] = number(cells[1], path, line)
+    table = table_with(found, path, "delay (ns)")
+    corners = []
+    for cell in table.heading[1:]:
+        match = re.fullmatch(r"(\w+) gain \(dB\)", cell)
+        if not match:
+            raise DatasheetError(f"{path}: unreadable column {cell!r}")
+        corners.append(match.group(1))
+    if not corners or sorted(corners) != sorted(settled):
+        raise DatasheetError(f"{path}: the gain table holds corners {corners}, the settled gains {sorted(settled)}")
+    curves = {corner: WakeCurve(corner, settled[corner]) for corner in corners}
+    for line, cells in table.rows:
+        checked_cells(table, line, cells)
+        delay = number(cells[0], path, line)
+        for corner, cell in zip(corners, cells[1:]):
+            curves[corner].delays_ns.append(delay)
+            curves[corner].gains_db.append(number(cell, path, line))
+    delays = curves[corners[0]].delays_ns
+    if len(delays) < 2:
+        raise DatasheetError(f"{path}: the gain table holds {len(delays)} rows, expected at least two")
+    if any(later <= earlier for earlier, later in zip(delays, delays[1:])):
+        raise DatasheetError(f"{path}: the delays do not rise from row to row")
+    return curves, run_of(text, path)
+
+
+def wake_limit_us(config):
+    rows = [spec for spec in config.get("spec", []) if spec["name"] == "wake_time"]
+    if len(rows) != 1 or rows[0].get("unit") != "us" or "max" not in rows[0]:
+        raise DatasheetError("the sign-off configuration holds no row wake_time with a maximum in us")
+    return rows[0]["max"]
+
+
 def signoff_run_name(folder, commit=None):
     """Name of the sign-off run; the folder keeps no commit, so the caller names it where HEAD has moved on."""
     if commit:
@@ -575,12 +629,31 @@ def mismatch_plot(plt, after, before, limit, run, source, path):
     return save(figure, plt, path)
 
 
+def wake_plot(plt, curves, limit_us, run, path):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, curve in curves.items():
+        line, = axes.plot(curve.delays_ns, curve.gains_db, marker=".", markersize=3, color=colour(corner),
+                          label=corner)
+        axes.axhline(curve.settled_db, color=line.get_color(), linestyle="--", linewidth=0.8,
+                     label=f"{corner} settled, {curve.settled_db:.2f} dB")
+    axes.axvline(limit_us * 1000, color="0.4", linestyle=":", linewidth=1.0, label=f"wake limit {limit_us:g} us")
+    axes.set_xlabel("start of the 40-period window after en rises (ns)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Gain of a -30 dBm tone at 7.25 GHz through the wake-up from en, extracted layout\n"
+                   f"recorded wake envelope, commit {run}")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    return save(figure, plt, path)
+
+
 def run_plots(arguments):
     limits = recorded_runs.load(recorded_runs.LIMITS)
     corners = signed_off_corners(limits)
     frequency, frequency_run = read_frequency(ROOT / arguments.frequency, corners)
     codes, code_run = read_iip3_sweep(ROOT / arguments.iip3, corners)
     sweep, sweep_run = read_power_sweep(ROOT / arguments.power)
+    wake, wake_run = read_wake_envelope(ROOT / arguments.wake)
+    wake_limit = wake_limit_us(recorded_runs.load(SIGNOFF_CONFIG))
     signoff = Path(arguments.signoff)
     after, before = read_mismatch(signoff / "spec" / "values.csv")
 
@@ -591,6 +664,7 @@ def run_plots(arguments):
                               out / f"{figure}_frequency.png") for figure in FIGURES]
     written.append(iip3_plot(plt, codes, limit_of(limits, "iip3"), code_run, out / "iip3_code.png"))
     written.append(power_plot(plt, sweep, sweep_run, out / "power_sweep.png"))
+    written.append(wake_plot(plt, wake, wake_limit, wake_run, out / "wake_envelope.png"))
     written.append(mismatch_plot(plt, after, before, limit_of(limits, "iip3_mismatch"),
                                  signoff_run_name(signoff, arguments.commit),
                                  arguments.mismatch_source, out / "mismatch_iip3.png"))
@@ -613,6 +687,7 @@ def main(argv=None):
     plots.add_argument("--frequency", default="doc/runs/frequency.md")
     plots.add_argument("--iip3", default="doc/runs/iip3_sweep.md")
     plots.add_argument("--power", default="doc/runs/power_sweep.md")
+    plots.add_argument("--wake", default="doc/runs/wake_envelope.md")
     plots.add_argument("--out", default="doc/plots")
     plots.add_argument("--commit", default=None, help="commit of the sign-off run, where HEAD has moved on since")
     plots.add_argument("--mismatch-source", choices=sorted(MISMATCH_SOURCES), default="model",
