@@ -184,3 +184,10 @@ def test_trim_log_table_ends_at_the_gain_and_noise_line():
     text = trim_log().replace("whole bench took", "at 7.25 GHz, code 5: gain 17.7 dB\nwhole bench took")
     curve = iip3_sweep.read_trim_log(text, "tt")
     assert sorted(curve.two_tone) == list(range(16))
+
+
+def test_rows_include_the_projects_own():
+    rows = crossings.all_rows()
+    assert [row["name"] for row in crossings.limit_rows("wake", rows)] == ["off_current", "wake_time", "wake_gain"]
+    assert [row["name"] for row in crossings.limit_rows("startup", rows)] == ["startup_current", "startup_time"]
+    assert "model_pd_improvement" not in [row["name"] for row in crossings.limit_rows("trim", rows)]

@@ -21,8 +21,11 @@ BENCHES = {
     "startup": "bias generator and start-up",
     "sparam": "RF path",
     "noise": "RF path",
+    "wake": "power-down and wake-up",
     "trim": "DAC and post-distortion",
 }
+# The wake bench's rows are the project's own, in the configuration beside the limits
+OWN_ROWS = "signoff/noolin.toml"
 
 ROW_LINE = re.compile(r"^row (\w+), ([a-z ]+): (.*)$")
 STATUSES = {"met", "missed", "not measured"}
@@ -121,6 +124,11 @@ def limit_rows(bench, limits):
             and "corners" not in row and "samples" not in row]
 
 
+def all_rows():
+    """Rows of the specification's limits and of the project's own configuration."""
+    return {"spec": recorded_runs.load(recorded_runs.LIMITS)["spec"] + recorded_runs.load(OWN_ROWS)["spec"]}
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
@@ -179,8 +187,8 @@ def report(results, corners, limits, record):
         "",
         "The crossings are the corners of the supply, temperature, process and passive ranges that "
         "the signed-off corners (tt, ss_hot, ss_cold, ff_cold) leave out. Each block runs its shortest "
-        "bench, and every row that holds at every corner is listed with its limit. Rows bound to the "
-        "typical corner alone are left out.",
+        "bench, and every row that holds at every corner is listed with its limit, the specification's "
+        "and the project's own. Rows bound to fewer corners are left out.",
         "",
     ]
     rows = []
@@ -210,7 +218,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
 
-    limits = recorded_runs.load(recorded_runs.LIMITS)
+    limits = all_rows()
     corners = crossing_corners()
     record = recorded_runs.provenance("make crossings")
     out = (ROOT / arguments.out).resolve()
