@@ -1,6 +1,6 @@
 # Noolin
 
-Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor at the drain of the input device post-distorts the stage, and a 4-bit code trims its gate so that each part reaches its highest IIP3. The macro runs from 1.2 V (1.08 to 1.32 V) over -20 to 85 C and drives the sg13_lv transconductor pair of the next mixer.
+Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor at the drain of the input device post-distorts the stage, and a 4-bit code trims its gate so that each part reaches its highest IIP3. The macro runs from 1.2 V (1.08 to 1.32 V) over -20 to 85 C and drives the sg13_lv transconductor pair of the next mixer. A pin en powers it down between the radar's frames, and it wakes within 1 us.
 
 ```
  VDD ------------------------------+---------------+
@@ -13,6 +13,7 @@ Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to
 
  bias_gen (beta multiplier, start-up) --> vb1, vb2, idac --> trim_dac --> M1b's gate
  code[3:0] --> trim_dac (code 0 turns M1b off)
+ en --> bias_gen (en low clamps every bias line off and vpd to VSS)
 ```
 
 Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inductors Ls, L2, Ld and Lo are lumped models with Q = 10 at 7.25 GHz and stay outside the core. The core (M1a, M1b, M2, bias_gen and trim_dac with their capacitors and Ro) is drawn by layout/noolin_core.py, and every bench simulates its extraction.
@@ -21,7 +22,7 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit 127244f (`.ci/run` on a clean clone) on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. Where a row holds at every corner, the worst corner is given.
+The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit 55a695f (`.ci/run` on a clean clone) on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. Where a row holds at every corner, the worst corner is given.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -30,23 +31,35 @@ The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner 
 | Rollett k, 0.5 to 20 GHz | above 1 | 14.2 (16.0 at tt) | ff_cold | extracted |
 | abs(Delta), 0.5 to 20 GHz | below 1 | 0.810 (0.805 at tt) | ss_cold | extracted |
 | NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.69 dB (3.99 dB at tt) | ss_hot | extracted |
-| IIP3 after trim, transistor two-tone | -4 dBm or more | 10.72 dBm (17.05 dBm at tt) | ss_cold | extracted |
-| improvement over code 0 | 5 dB or more | 6.11 dB (code 0 reads 10.94 dBm) | tt | extracted |
-| model agreement at the trimmed code | 1.5 dB or less | 1.32 dB (1.07 dB at tt) | ff_cold | model against extracted |
+| IIP3 after trim, transistor two-tone | -4 dBm or more | 10.72 dBm (17.06 dBm at tt) | ss_cold | extracted |
+| improvement over code 0 | 5 dB or more | 6.13 dB (code 0 reads 10.94 dBm) | tt | extracted |
+| model agreement at the trimmed code | 1.5 dB or less | 1.31 dB (1.08 dB at tt) | ff_cold | model against extracted |
 | trim code kept | | 10 at tt, 15 at ss_hot, 13 at ss_cold, 8 at ff_cold | | model, confirmed on transistors |
-| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.73 dBm lowest (sample 23) | tt | model |
-| the same at the default code 10, before trim | printed | 14.46 dBm lowest (sample 28) | tt | model |
+| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.60 dBm lowest (sample 13) | tt | model |
+| the same at the default code 10, before trim | printed | 13.26 dBm lowest (sample 16) | tt | model |
 | supply power, default code | 13 mW or less | 11.27 mW | tt | extracted |
 | tone gain after a cold start | 12 dB or more | 17.28 dB (17.70 dB at tt) | ff_cold | extracted |
 | the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.28 dB | ff_cold | extracted |
 | supply current 10 us after the ramp | 1 mA or more | 5.56 mA (9.39 mA at tt) | ss_cold | extracted |
-| settling after the ramp | 10 us or less | 0.20 us (0.11 us at tt) | ss_cold | extracted |
+| settling after the ramp | 10 us or less | 0.21 us (0.11 us at tt) | ss_cold | extracted |
 
-The stretch rows read NF of 4.69 dB against 4.0 dB (missed) and IIP3 of 10.72 dBm against 2 dBm (met). The project's own row on the model's improvement over code 0 reads 5.30 dB at tt against its 2 dB. The sign-off of noolin ends in SIGNOFF OPEN, with only the start-up fault open, and that of noolin_core in SIGNOFF PASS. Every item that does not pass, and every case of the recorded runs that misses a row or an aim of the plan, stands in signoff/pending with its reason.
+The stretch rows read NF of 4.69 dB against 4.0 dB (missed) and IIP3 of 10.72 dBm against 2 dBm (met). The sign-off of noolin and that of noolin_core both end in SIGNOFF PASS.
+
+The project's own rows, beyond the specification, come from the same run:
+
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| the model's improvement over code 0 | 2 dB or more | 5.31 dB | tt | model |
+| supply current with en low | 10 uA or less | 0.45 uA (0.16 uA at tt) | ss_hot | extracted, transient |
+| the same at fast, 85 C, 1.32 V | 10 uA or less | 5.99 uA | ff_cold at 85 C | extracted, transient |
+| wake-up from en, until every bias line stays within its band | 1 us or less | 0.48 us (0.27 us at tt) | ss_cold | extracted, transient |
+| tone gain 1 us after en rises, against the settled gain | within 1 dB | 0.055 dB (0.046 dB at tt) | ss_cold | extracted, transient against .ac |
+
+Every case of the recorded runs that misses a row or an aim of the plan stands in signoff/pending with its reason.
 
 The improvement over code 0 read 4.63 dB in the sign-off run of commit f6340ef. The output tank sets the phase of M2's product against M1b's, so Lo now turns the total product at code 0 until M1b cancels it on both sides of the two-tone (note on post-distortion and the output tank). M1b is narrower and M2's current higher, so that NF keeps the plan's 4.7 dB at every corner (note on the noise figure against the plan's budget), and the trim confirms the codes beside the model's pick on the transistors.
 
-Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; the mismatch run at ss_cold; gain, S11 and NF against frequency; and the output levels against input power, at the default code and at the best code for -35 dBm tones.
+Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; the mismatch run at ss_cold; gain, S11 and NF against frequency; the output levels against input power, at the default code and at the best code for -35 dBm tones; and the gain of a tone through the wake-up from en.
 
 ## Planted faults
 
@@ -54,7 +67,8 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 |---|---|---|
 | tests/faults/cc_to_vdd.patch | Cc's top plate on VDD instead of x, so M1b's gate no longer follows x | model_pd_improvement, the model's improvement over code 0 (about 0 dB against 2 dB) |
 | tests/faults/m2_decap_to_y.patch | M2's gate decoupling returned to y | gain |
-| tests/faults/startup_gate.patch | the start-up device's gate on its own source | not caught: the beta multiplier starts by itself, listed in signoff/pending |
+| tests/faults/startup_gate.patch | the start-up device's gate on its own source | wake_time, because the beta multiplier does not start from the held-off state of power-down (a supply ramp starts it by itself, so startup_current does not see it) |
+| tests/faults/startup_in_power_down.patch | the start-up left as it was before the power-down: MPS's gate on VSS and no clamp on sense | off_current, because MST then conducts between the clamped gate lines |
 | tests/faults/m1a_ties.patch | M1a's substrate ties and M2's ring dropped from the drawing | layout/rules.py (LU.b), the layout fault of noolin_core |
 
 ## Building and checking
@@ -70,9 +84,10 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 | `make frequency` | gain, S11 and NF against frequency at every corner's picked code, written to doc/runs/frequency.md |
 | `make power-sweep` | two-tone and single-tone output levels against input power at tt, written to doc/runs/power_sweep.md |
 | `make mismatch-ss-cold` | the mismatch bench's 30 fixed seeds at ss_cold on the model, written to doc/runs/mismatch_ss_cold.md |
+| `make wake-envelope` | the gain of a tone every 20 ns through the wake-up from en at tt and ss_cold, written to doc/runs/wake_envelope.md |
 | `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of `.ci/run` on commit 127244f took 23.5 minutes of wall time on 8 cores (the noolin rows 15 minutes, its faults 2.5 minutes, noolin_core 5 minutes), with a recorded run on two of the cores for part of it.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of `.ci/run` on commit 55a695f took 27.0 minutes of wall time and 146 CPU minutes on 8 cores (the noolin rows 16 minutes, its faults 4.5 minutes, noolin_core 5 minutes), with a recorded run on two of the cores throughout.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, OpenVAF for the model, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
@@ -81,10 +96,10 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | folder | contents |
 |---|---|
 | circuits | one block a file: cg_stage, pd_aux, folded_cascode, bias_gen, trim_dac, the core, the macro and the inductor model |
-| benches | plain ngspice decks for signoff, the trim search's characterisation and two-tone, the recorded runs, the mixer load and the code pins |
+| benches | plain ngspice decks for signoff (the wake-up from en among them), the trim search's characterisation and two-tone, the recorded runs, the mixer load and the code and en pins |
 | layout | the core's drawing (gdstk with the kit's PCells), its PNG and the project's rule check |
 | model | the Verilog-A model of the core (noolin.va) |
-| tools | gm/ID tables, the trim search with its IIP3 measurement, fits and model parameters, the mismatch bench, the recorded runs and the datasheet's plots |
+| tools | gm/ID tables, the trim search with its IIP3 measurement, fits and model parameters, the mismatch bench, the recorded runs on their shared module (recorded_runs.py) and the datasheet's plots |
 | tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the two configurations (noolin, kind models, and noolin_core, kind analog), the copies of the locked limits and the pending list |
 | doc | the datasheet and its plots, the model's description, the design review, design notes and recorded runs |

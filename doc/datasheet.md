@@ -1,8 +1,8 @@
 # Noolin datasheet
 
-Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor (M1b) at the drain of the input device post-distorts the stage, and a 4-bit code sets M1b's gate so that each part can be trimmed to its highest IIP3. The macro runs from 1.2 V and drives the sg13_lv transconductor pair of the next mixer. The core (input device, M1b, folded-cascode PMOS, bias generator and trim DAC) is drawn. The four inductors (Ls, L2, Ld and Lo) are lumped models with a Q of 10 at 7.25 GHz outside the core.
+Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor (M1b) at the drain of the input device post-distorts the stage, and a 4-bit code sets M1b's gate so that each part can be trimmed to its highest IIP3. The macro runs from 1.2 V and drives the sg13_lv transconductor pair of the next mixer. A pin en powers it down between the radar's frames. The core (input device, M1b, folded-cascode PMOS, bias generator and trim DAC) is drawn. The four inductors (Ls, L2, Ld and Lo) are lumped models with a Q of 10 at 7.25 GHz outside the core.
 
-Every figure below names its source. "Extracted" is the flat extraction of the drawn core (Magic, 377 MOS fingers, 25 resistors and capacitors of the kit and 718 wiring capacitors) with the lumped inductors around it and the mixer's input pair as the load. "Model" is the Verilog-A model of the core (described in the note of that title), set up from the extraction at the same corner. The specification rows come from the sign-off run of commit 127244f (`.ci/run` on a clean clone) (`signoff run` on signoff/noolin.toml and signoff/noolin_core.toml, build/signoff), the curves from the recorded runs in doc/runs.
+Every figure below names its source. "Extracted" is the flat extraction of the drawn core (Magic, 386 MOS fingers, 25 resistors and capacitors of the kit and 759 wiring capacitors) with the lumped inductors around it and the mixer's input pair as the load. "Model" is the Verilog-A model of the core (described in the note of that title), set up from the extraction at the same corner. The specification rows and the power-down rows come from the sign-off run of commit 55a695f (`.ci/run` on a clean clone) (`signoff run` on signoff/noolin.toml and signoff/noolin_core.toml, build/signoff), the curves from the recorded runs in doc/runs.
 
 ## Pins
 
@@ -11,6 +11,7 @@ Every figure below names its source. "Extracted" is the flat extraction of the d
 | rfin | input | 50-ohm RF input, AC-coupled inside the macro |
 | out | output | to the mixer transconductor, DC near 0 V through Lo, to be AC-coupled |
 | code0 to code3 | input | trim code, static CMOS levels (0 or VDD), code0 the least significant bit; 0000 turns M1b off |
+| en | input | static CMOS level; VDD runs the macro, 0 powers it down |
 | vdd | supply | 1.2 V |
 | vss | ground | |
 
@@ -46,19 +47,19 @@ Each row of the specification is given at its worst corner, with the typical fig
 | abs(Delta), 0.5 to 20 GHz | below 1 | 0.810 (0.805 at tt) | ss_cold | extracted, .sp |
 | NF, 6.0 to 8.5 GHz | 5.0 dB or less | 4.69 dB (3.99 dB at tt) | ss_hot | extracted, .noise |
 | NF, stretch | 4.0 dB or less | 4.69 dB, missed | ss_hot | extracted, .noise |
-| IIP3 at 7.25 GHz after trim | -4 dBm or more | 10.72 dBm (17.05 dBm at tt) | ss_cold | extracted, transistor two-tone |
+| IIP3 at 7.25 GHz after trim | -4 dBm or more | 10.72 dBm (17.06 dBm at tt) | ss_cold | extracted, transistor two-tone |
 | IIP3 after trim, stretch | +2 dBm or more | 10.72 dBm, met | ss_cold | extracted, transistor two-tone |
-| IIP3 improvement over code 0 | 5 dB or more | 6.11 dB (code 0 reads 10.94 dBm) | tt | extracted, transistor two-tone |
-| model agreement at the trimmed code | 1.5 dB or less | 1.32 dB (1.07 dB at tt) | ff_cold | model against extracted |
-| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.73 dBm lowest (sample 23) | tt | model, set up from each sample's extraction |
-| the same before trim, at the default code | printed | 14.46 dBm lowest (sample 28) | tt | model, set up from each sample's extraction |
+| IIP3 improvement over code 0 | 5 dB or more | 6.13 dB (code 0 reads 10.94 dBm) | tt | extracted, transistor two-tone |
+| model agreement at the trimmed code | 1.5 dB or less | 1.31 dB (1.08 dB at tt) | ff_cold | model against extracted |
+| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.60 dBm lowest (sample 13) | tt | model, set up from each sample's extraction |
+| the same before trim, at the default code | printed | 13.26 dBm lowest (sample 16) | tt | model, set up from each sample's extraction |
 | supply power, default code | 13 mW or less | 11.27 mW | tt | extracted, transient |
 | tone gain after a cold start | 12 dB or more | 17.28 dB (17.70 dB at tt) | ff_cold | extracted, transient |
 | the same on the drawn core's own configuration | 12 dB or more | 17.28 dB | ff_cold | extracted, transient |
 | supply current 10 us after the supply ramp | 1 mA or more | 5.56 mA (9.39 mA at tt) | ss_cold | extracted, transient |
-| settling after the supply ramp | 10 us or less | 0.20 us (0.11 us at tt) | ss_cold | extracted, transient |
+| settling after the supply ramp | 10 us or less | 0.21 us (0.11 us at tt) | ss_cold | extracted, transient |
 
-The two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, each the available power from a 50-ohm source, and IIP3 is referred to the available power of one tone and read on the weaker side. It runs the trapezoidal rule (note on the integration method of the two-tone). Lo tunes the output stage's product against M1b's (note on post-distortion and the output tank). The core is 220.5 by 249.3 um (54966 um2).
+The two-tone holds two -20 dBm tones at 7.2 and 7.3 GHz, each the available power from a 50-ohm source, and IIP3 is referred to the available power of one tone and read on the weaker side. It runs the trapezoidal rule (note on the integration method of the two-tone). Lo tunes the output stage's product against M1b's (note on post-distortion and the output tank). The core is 222.1 by 253.2 um (56231 um2).
 
 ## Trim and model by corner
 
@@ -66,12 +67,12 @@ The trim search sets up the model at every code from short DC and AC benches of 
 
 | corner | model's pick | kept code | IIP3, transistors | IIP3, model | model error | gain at 7.25 GHz | NF at 7.25 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 9 | 10 | 17.06 dBm | 15.99 dBm | 1.07 dB | 17.72 dB | 3.52 dB |
-| ss_hot | 15 | 15 | 10.81 dBm | 10.75 dBm | 0.06 dB | 17.91 dB | 4.16 dB |
+| tt | 9 | 10 | 17.06 dBm | 15.99 dBm | 1.08 dB | 17.72 dB | 3.52 dB |
+| ss_hot | 15 | 15 | 10.80 dBm | 10.74 dBm | 0.06 dB | 17.92 dB | 4.16 dB |
 | ss_cold | 13 | 13 | 10.72 dBm | 10.45 dBm | 0.27 dB | 17.64 dB | 3.49 dB |
-| ff_cold | 8 | 8 | 15.80 dBm | 17.12 dBm | 1.32 dB | 17.38 dB | 3.03 dB |
+| ff_cold | 8 | 8 | 15.80 dBm | 17.11 dBm | 1.31 dB | 17.39 dB | 3.03 dB |
 
-The model's improvement over code 0 at tt is 5.30 dB. Code 0 parks M1b's gate at VSS, which turns M1b off and is also the lowest-power setting. Codes 1 to 15 step M1b's gate up an rppd string that sits on a diode-connected replica of M1b. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) puts the transistors' best code at 10, 15, 13 and 8 at the four corners, so the trim keeps the best code at every corner. At ss_hot the best code is the window's top, on a peak that stays within 0.4 dB over codes 11 to 15. Over the mismatch samples at tt the trim picked codes 8 to 12 (12 samples at the default code 10). At ss_cold the same run picked codes 10 to 15, with 25 of 30 above code 12 (doc/runs/mismatch_ss_cold.md), so the window does not hold the slow, cold corner's spread within codes 2 to 12. That case stays in signoff/pending.
+The model's improvement over code 0 at tt is 5.31 dB. Code 0 parks M1b's gate at VSS, which turns M1b off and is also the lowest-power setting. Codes 1 to 15 step M1b's gate up an rppd string that sits on a diode-connected replica of M1b. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) puts the transistors' best code at 10, 15, 13 and 8 at the four corners, so the trim keeps the best code at every corner. At ss_hot the best code is the window's top, on a peak that stays within 0.4 dB over codes 11 to 15. Over the mismatch samples at tt the trim picked codes 7 to 13 (10 samples at the default code 10). At ss_cold the same run picked codes 10 to 15, with 25 of 30 above code 12 (doc/runs/mismatch_ss_cold.md), so the window does not hold the slow, cold corner's spread within codes 2 to 12. That case stays in signoff/pending.
 
 ## Large-signal behaviour
 
@@ -87,6 +88,22 @@ These figures come from the recorded power sweeps at tt on the extracted core (d
 | IIP3 read with -10 dBm tones | 4.73 dBm | 4.45 dBm | 3.19 dBm |
 
 The trim's code 10 is the best at the specification's -20 dBm tones, where fifth-order terms carry about a third of the third-order product. With -35 dBm tones, in the cubic range, code 7 is the best, 4.21 dB over code 0, and code 10 reads 1.34 dB over it (note on post-distortion and the output tank). A close reflector compresses the receiver near -3.4 dBm, well above the level where it starts to intermodulate.
+
+## Power-down
+
+With en low, bias_gen clamps the beta multiplier's gate lines to their rails, vb1 to VSS, vb2 and the DAC's PMOS gate line to VDD, and vpd to VSS, and it turns the start-up off. Every device then sits at zero gate drive, and the supply current is leakage. When en rises the clamps let go, the start-up kicks the beta multiplier, and the bias lines settle. The design is described in the note on the power-down and wake-up.
+
+The wake time runs from the rise of en (a 100 ps edge through 1 kOhm, with VDD steady) until vb1, vb2, the idac gate and vpd stay within their bands. Each band is the offset of its line that moves the gain by a quarter dB at that corner, capped at 50 mV, so the four lines together move the gain by 1 dB at most. A -30 dBm tone over 40 periods, 1 us after the rise of en, confirms the gain. The figures below come from the wake bench in the sign-off run of commit 55a695f, extracted, at the default code 10.
+
+| corner | supply current with en low | wake time | vpd within half a DAC step | tone gain 1 us after en rises | settled gain, .ac | tone gain after a cold start |
+|---|---|---|---|---|---|---|
+| tt | 0.16 uA | 0.27 us | 0.35 us | 17.68 dB | 17.72 dB | 17.70 dB |
+| ss_hot | 0.45 uA | 0.40 us | 0.50 us | 18.00 dB | 18.05 dB | 18.02 dB |
+| ss_cold | 0.002 uA | 0.48 us | 0.59 us | 17.68 dB | 17.73 dB | 17.71 dB |
+| ff_cold | 0.07 uA | 0.18 us | 0.24 us | 17.26 dB | 17.30 dB | 17.28 dB |
+| ff, 85 C, 1.32 V | 5.99 uA | 0.18 us | 0.24 us | 17.53 dB | 17.56 dB | not run |
+
+The limits are the project's own: 10 uA with en low, at every corner and at the fast, hot, high-supply case where leakage peaks, and 1 us to wake. The last column is the function bench's cold start of the supply. Leakage at the fast, hot case is mostly M1a's subthreshold current with 1.32 V across its 300 um. vpd comes back within half the DAC's smallest step (4.25 mV) about 0.1 us after the bias lines, so the trimmed IIP3 is back well inside the microsecond.
 
 ## Curves
 
@@ -112,8 +129,8 @@ Fundamental and third-order product against input power at tt at the default cod
 
 ![IIP3 over mismatch](plots/mismatch_iip3.png)
 
-IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit 127244f).
+IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit 55a695f).
 
 ![Drawn core](layout.png)
 
-The drawn core, 220.5 by 249.3 um.
+The drawn core, 222.1 by 253.2 um.

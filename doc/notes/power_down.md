@@ -38,6 +38,6 @@ The tone window is checked against the settled .ac gain at the same code (row wa
 Leakage peaks at the fast, hot, high-supply case, as the plan estimated (4 to 7 uA), and it is mostly the subthreshold current of M1a's 300 um with 1.32 V across it. The noise bench at ss_hot reads 4.694 dB with the clamps, against 4.695 dB on commit cccee97 before them.
 
 ## The start-up fault
-With MST's gate tied to its own source (tests/faults/startup_gate.patch), the reference does not start from power-down at any corner. On the schematic, 1 us after the edge the lines are still clamped-off and the tone gain reads -72 to -74 dB, so wake_time reads the whole run. On a supply ramp the same fault goes unseen, because the subthreshold current grows with VDD (note on the start-up of the beta multiplier). The fault is therefore aimed at wake_time.
+With MST's gate tied to its own source (tests/faults/startup_gate.patch), the reference does not start from power-down at any corner. In the faults check of the sign-off run of commit 55a695f (extracted), the lines are still off 1 us after the edge, so wake_time reads the whole run (1.0055 us) at all four corners, and the tone gain there reads -15.1 to -15.7 dB. On a supply ramp the same fault goes unseen, because the subthreshold current grows with VDD (note on the start-up of the beta multiplier). The fault is therefore aimed at wake_time, which catches it.
 
-A second fault (tests/faults/startup_in_power_down.patch) leaves the start-up as it was before the power-down: MPS on VSS and no clamp on sense. MST then conducts between the clamped lines, and the off current reads 196 uA at tt and 138 uA at ss_cold on the schematic. It is aimed at off_current.
+A second fault (tests/faults/startup_in_power_down.patch) leaves the start-up as it was before the power-down: MPS on VSS and no clamp on sense. MST then conducts between the clamped lines, and in the same faults check the off current reads 102 uA (ss_cold) to 312 uA (ff_cold). It is aimed at off_current.
