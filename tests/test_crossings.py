@@ -77,6 +77,23 @@ def test_garbled_row_line_fails(tmp_path, line):
         crossings.read_run(sparam_run(tmp_path, output=output), SPARAM_ROWS)
 
 
+def test_row_of_a_case_of_its_own_is_passed_over(tmp_path):
+    output = SPARAM_OUTPUT + f"row gain_hot, met: 16.1 dB (at least 12) at {CORNER} temp=85\n"
+    values = VALUES + f"gain_hot,{CORNER} temp=85,16.1,dB,configured\n"
+    result = crossings.read_run(sparam_run(tmp_path, output=output, values=values), SPARAM_ROWS)
+    assert set(result.rows) == {"gain", "s11"}
+    assert result.rows["gain"].value == 16.5335
+
+
+def test_expected_row_at_a_case_of_its_own_fails(tmp_path):
+    output = SPARAM_OUTPUT.replace(f"(at most -7) at {CORNER}", f"(at most -7) at {CORNER} temp=85")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_run(sparam_run(tmp_path, output=output), SPARAM_ROWS)
+    values = VALUES.replace(f"s11,{CORNER}", f"s11,{CORNER} temp=85")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_run(sparam_run(tmp_path / "values", values=values), SPARAM_ROWS)
+
+
 def test_missing_row_fails(tmp_path):
     output = "\n".join(line for line in SPARAM_OUTPUT.splitlines() if not line.startswith("row s11"))
     with pytest.raises(crossings.CrossingError):

@@ -57,7 +57,9 @@ class Result:
         return self.error is not None
 
 
-def row_lines(output, corner):
+def row_lines(output, corner, expected):
+    """Judged rows of the expected names. A row with settings of its own (temp=85 beside the corner)
+    is judged at a case of its own, so only the expected rows must lie at the corner."""
     rows = {}
     for line in output.splitlines():
         if not line.startswith("row "):
@@ -66,14 +68,16 @@ def row_lines(output, corner):
         if not match or match.group(2) not in STATUSES:
             raise CrossingError(f"unreadable row line: {line}")
         name, status, detail = match.groups()
+        if name not in expected:
+            continue
         if status != "not measured" and not detail.endswith(f" at {corner}"):
             raise CrossingError(f"row {name} was judged at another corner than {corner}: {line}")
         rows[name] = Row(name, status, detail)
     return rows
 
 
-def row_values(path, corner):
-    """Figures by row from signoff's values.csv of one run."""
+def row_values(path, corner, expected):
+    """Figures of the expected rows from signoff's values.csv of one run."""
     path = Path(path)
     if not path.is_file():
         return {}
@@ -83,6 +87,8 @@ def row_values(path, corner):
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise CrossingError(f"{path} has no row, where and value columns")
         for line in reader:
+            if line["row"] not in expected:
+                continue
             if line["where"] != corner:
                 raise CrossingError(f"{path} holds a figure at {line['where']}, not at {corner}")
             try:
@@ -98,13 +104,13 @@ def read_run(run, expected):
     result = Result(run.bench, run.corner, error=error)
     if error is None and not run.finished:
         result.error = f"signoff exited with {run.returncode}"
-    rows = row_lines(run.output, run.corner)
+    rows = row_lines(run.output, run.corner, expected)
     if result.failed:
         result.rows = {name: rows.get(name, Row(name, "not measured", result.error)) for name in expected}
         return result
     result.printed = printed
     recorded_runs.check_extraction(run.folder / "spec" / run.bench / run.corner, CrossingError)
-    values = row_values(run.folder / "spec" / "values.csv", run.corner)
+    values = row_values(run.folder / "spec" / "values.csv", run.corner, expected)
     for name in expected:
         if name not in rows:
             raise CrossingError(f"signoff judged no row {name} for {run.bench} at {run.corner}")
