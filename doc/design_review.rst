@@ -212,7 +212,7 @@ The core signed off extracted with row pd_improvement open at 4.63 dB. A reading
    * - 31
      - The trim window ends at the slow, cold corner. The transistors' best code was 13 there and the search picked 14, and with about 1.4 codes of sigma a 3-sigma part needs a code above 15. The mismatch bench runs at tt only, so nothing showed it.
      - medium
-     - A mismatch run at ss_cold with 30 fixed seeds is a recorded make target. A wider DAC step places the corners' peaks within codes 2 to 12 but not ss_cold's mismatch spread within MP4's headroom at 1.08 V, and its search deck hung under KLU at ss_cold, so the window was not moved. The slow corners' peaks are flat within 0.4 dB over codes 11 to 15. Open in signoff/pending.
+     - A mismatch run at ss_cold with 30 fixed seeds is a recorded make target. A wider DAC step places the corners' peaks within codes 2 to 12 but not ss_cold's mismatch spread within MP4's headroom at 1.08 V, and its search deck hung under KLU at ss_cold, so the window was not moved. The slow corners' peaks are flat within 0.4 dB over codes 12 to 15. Open in signoff/pending.
      - make iip3-sweep, make crossings and make mismatch-ss-cold (recorded); notes "Trim window at the slow, cold corner" and "Trim search hang under KLU at ss_cold"
    * - 32
      - The model read high where the cancellation is deep (2.03 dB at L2 of 1.15 nH), over model_agreement, so a deeper design on that model fails CI. The search also gave away up to 0.43 dB by ranking codes on the model alone.

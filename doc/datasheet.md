@@ -72,7 +72,29 @@ The trim search sets up the model at every code from short DC and AC benches of 
 | ss_cold | 13 | 13 | 10.72 dBm | 10.45 dBm | 0.27 dB | 17.64 dB | 3.49 dB |
 | ff_cold | 8 | 8 | 15.80 dBm | 17.11 dBm | 1.31 dB | 17.39 dB | 3.03 dB |
 
-The model's improvement over code 0 at tt is 5.31 dB. Code 0 parks M1b's gate at VSS, which turns M1b off and is also the lowest-power setting. Codes 1 to 15 step M1b's gate up an rppd string that sits on a diode-connected replica of M1b. The recorded IIP3 sweep (doc/runs/iip3_sweep.md) puts the transistors' best code at 10, 15, 13 and 8 at the four corners, so the trim keeps the best code at every corner. At ss_hot the best code is the window's top, on a peak that stays within 0.4 dB over codes 11 to 15. Over the mismatch samples at tt the trim picked codes 7 to 13 (10 samples at the default code 10). At ss_cold the same run picked codes 10 to 15, with 25 of 30 above code 12 (doc/runs/mismatch_ss_cold.md), so the window does not hold the slow, cold corner's spread within codes 2 to 12. That case stays in signoff/pending.
+The model's improvement over code 0 at tt is 5.31 dB. Code 0 parks M1b's gate at VSS, which turns M1b off and is also the lowest-power setting. Codes 1 to 15 step M1b's gate up an rppd string that sits on a diode-connected replica of M1b. The recorded IIP3 sweep (doc/runs/iip3_sweep.md, run on commit 55a695f) puts the transistors' best code at 10, 15, 13 and 8 at the four corners, so the trim keeps the best code at every corner. At ss_hot the best code is the window's top, on a peak that stays within 0.4 dB over codes 12 to 15. Over the mismatch samples at tt the trim picked codes 7 to 13 (10 samples at the default code 10). At ss_cold the same run picked codes 10 to 15, with 25 of 30 above code 12 (doc/runs/mismatch_ss_cold.md), so the window does not hold the slow, cold corner's spread within codes 2 to 12. That case stays in signoff/pending.
+
+A part is trimmed once, at one temperature, and the code stays. For the slow part (ss, 1.08 V, wcs passives) the two signed-off temperatures give the loss against a trim at the temperature of use. The figures are transistor two-tones from the recorded IIP3 sweep (doc/runs/iip3_sweep.md, run on commit 55a695f, extracted).
+
+| trimmed at | code kept | run at | IIP3 at that code | best IIP3 there | given away |
+|---|---|---|---|---|---|
+| -20 C (ss_cold) | 13 | 85 C (ss_hot) | 10.57 dBm | 10.80 dBm (code 15) | 0.23 dB |
+| 85 C (ss_hot) | 15 | -20 C (ss_cold) | 10.57 dBm | 10.72 dBm (code 13) | 0.15 dB |
+
+The peaks at the slow corners are flat within 0.4 dB over codes 12 to 15, so a trim at either temperature holds at the other within a quarter dB. The fast part has only one signed-off temperature (ff_cold), so no pair is given for it.
+
+## Low-noise setting
+
+Code 0 turns M1b off. It then adds no channel noise at x and loads x less, so code 0 is the lowest-noise setting at every corner, at the cost of the post-distortion. The noise figures are the worst over 6.0 to 8.5 GHz from the noise bench of the sign-off run of commit 55a695f, and the IIP3 figures are transistor two-tones from the recorded IIP3 sweep on the same commit, all extracted.
+
+| corner | NF at code 0 | NF at the noisiest code | IIP3 at code 0 | IIP3 after trim (code) |
+|---|---|---|---|---|
+| tt | 3.45 dB | 3.99 dB (code 15) | 10.94 dBm | 17.06 dBm (10) |
+| ss_hot | 4.20 dB | 4.69 dB (code 15) | 6.72 dBm | 10.80 dBm (15) |
+| ss_cold | 3.69 dB | 4.06 dB (code 15) | 8.56 dBm | 10.72 dBm (13) |
+| ff_cold | 2.94 dB | 3.51 dB (code 15) | 14.72 dBm | 15.80 dBm (8) |
+
+Code 0 meets the specification's IIP3 limit of -4 dBm at every corner, so a receiver that needs its lowest noise figure more than the trimmed IIP3 can run there.
 
 ## Large-signal behaviour
 
@@ -130,6 +152,10 @@ Fundamental and third-order product against input power at tt at the default cod
 ![IIP3 over mismatch](plots/mismatch_iip3.png)
 
 IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit 55a695f).
+
+![Gain through the wake-up](plots/wake_envelope.png)
+
+Gain of a -30 dBm 7.25 GHz tone over 40-period windows every 20 ns after en rises, at tt and ss_cold, extracted, from a transient at 8 ps steps with the trapezoidal rule (doc/runs/wake_envelope.md, run on commit 5e3740e). The gain is within 1 dB of its settled value from 200 ns on at tt and from 320 ns on at ss_cold, after an overshoot of up to 0.9 dB while vpd is still rising. M1b below its trimmed gate voltage loads x less, as at code 0, where the S-parameter bench of the sign-off run reads 0.65 dB more gain than at code 10 (lowest in the band, tt). At 8 ps steps the transient reads 0.1 dB above the .ac gain once settled, which is the integration.
 
 ![Drawn core](layout.png)
 
