@@ -93,8 +93,9 @@ XG4a c0 vpd code3b code3 vdd vss trim_dac_gate
 XG4b c1 vpd code3 code3b vdd vss trim_dac_gate
 
 * POWER-DOWN
-* With the string unpowered, MP4's leakage runs down it into the replica and would hold vpd
-* near 0.3 V, where M1b mirrors about 1 uA. The clamp takes vpd to VSS instead.
+* With the string unpowered, MP4's leakage runs down it into the replica and holds vpd above
+* VSS (0.13 V at ff, 85 C, 1.32 V without the clamp), where M1b still conducts. The clamp takes
+* vpd to VSS instead.
 XMclamp_vpd vpd powerdown vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends trim_dac

@@ -242,5 +242,5 @@ The plan gained a power-down pin for a receiver that listens in frames. A readin
    * - 34
      - Leakage peaks at fast transistors, 85 C and 1.32 V, which no signed-off corner holds (4 to 7 uA estimated there against about 1 uA at ss_hot). With the string unpowered, MP4's leakage runs into the diode replica and holds vpd near 0.3 V, where M1b mirrors about 1 uA.
      - medium
-     - The off-current row also runs at fast, 85 C and 1.32 V, and vpd is clamped to VSS while en is low.
+     - The off-current row also runs at fast, 85 C and 1.32 V, and vpd is clamped to VSS while en is low. Without the clamp the schematic held vpd at 0.13 V there and drew 72 nA more, less than estimated, and the case reads 5.99 uA with it.
      - rows off_current and off_current_fast_hot of the wake bench

@@ -1,6 +1,6 @@
 # Verilog-A model of the core
 
-The model (model/noolin.va, module `noolin_core_model`) stands in for the extracted core in the trim search and the mismatch run. It holds the core's linear network at its operating point, reduced to the five signal ports, and the nonlinear devices as polynomials. The lumped inductors, the 50-ohm source and the mixer load stay outside it, as they do around the extracted core, so the model and the transistors run in the same two-tone deck (benches/trim_two_tone.sp). `make model` compiles it with OpenVAF into build/model/noolin.osdi.
+The model (model/noolin.va, module `noolin_core_model`) stands in for the extracted core in the trim search and the mismatch run. It holds the core's linear network at its operating point, reduced to the five signal ports, and the nonlinear devices as polynomials. The lumped inductors, the 50-ohm source and the mixer load stay outside it, as they do around the extracted core, so the model and the transistors run in the same two-tone deck (benches/trim_two_tone.sp). `make model` compiles it with OpenVAF into build/model/noolin.osdi. The model is the core with en high. Its wrapper takes the core's place with the same pins, and leaves vpd, the code pins and en unconnected, because each code has a model card of its own and the trim decks hold en high.
 
 ## Ports and equations
 

@@ -15,7 +15,7 @@ The pin en runs the macro when high and powers it down when low. One inverter in
 
 MPS, the start-up's weak pull-up, takes powerdown on its gate instead of VSS, so it draws nothing in power-down. With en high every clamp is off on a line that a diode or a decoupling capacitor holds, and its leakage (under 1 nA) moves nothing. The clamps sit in the bias rows beside the devices that drive their lines, so the RF row and its channel are unchanged. The extracted capacitance on s, x, y and out is the same as before to the last digit (sums of the extraction's C lines).
 
-The vpd clamp is needed because the string alone does not take M1b's gate down. With the string unpowered, MP4's leakage runs down it into the diode replica and holds vpd near 0.3 V, where M1b would mirror about 1 uA.
+The vpd clamp is needed because the string alone does not take M1b's gate down. With the string unpowered, MP4's leakage runs down it into the diode replica and holds vpd above VSS. On the schematic without the clamp, vpd sat at 0.144 V at ff_cold and 0.131 V at ff, 85 C and 1.32 V, and the off current rose by 2 nA and 72 nA. The plan had estimated 0.3 V and about 1 uA. The clamp takes vpd to within 20 uV of VSS.
 
 ## The wake bench
 benches/wake.sp holds en low through the operating point and reads the off current as the average supply current over the 100 ns before en rises, in a transient. The edge has 100 ps and comes through the same 1 kOhm drive as the code pins. The transient runs at 2 ns steps without a tone, then a -30 dBm tone starts 3 ns before a 40-period window that opens 1 us after the edge, at 4 ps steps.
