@@ -33,7 +33,7 @@ Every row is judged at the four signed-off corners.
 | ss_cold | ss | 1.08 | -20 | wcs |
 | ff_cold | ff | 1.32 | -20 | bcs |
 
-The crossings that these corners leave out (slow and cold with typical passives, fast and hot at low supply, and passives against transistors) are recorded in doc/runs/crossings.md. Every row of every block held there, and the model agreed with the transistors within 0.99 dB at each.
+The crossings that these corners leave out (slow and cold with typical passives, fast and hot at low supply, and passives against transistors) are recorded in doc/runs/crossings.md (run on commit caec158). Every row of every block held there, the power-down's among them, and the model agreed with the transistors within 0.99 dB at each.
 
 ## Performance
 
