@@ -125,7 +125,7 @@ The wake time runs from the rise of en (a 100 ps edge through 1 kOhm, with VDD s
 | ff_cold | 0.07 uA | 0.18 us | 0.24 us | 17.26 dB | 17.30 dB | 17.28 dB |
 | ff, 85 C, 1.32 V | 5.99 uA | 0.18 us | 0.24 us | 17.53 dB | 17.56 dB | not run |
 
-The limits are the project's own: 10 uA with en low, at every corner and at the fast, hot, high-supply case where leakage peaks, and 1 us to wake. The last column is the function bench's cold start of the supply. Leakage at the fast, hot case is mostly M1a's subthreshold current with 1.32 V across its 300 um. vpd comes back within half the DAC's smallest step (4.25 mV) about 0.1 us after the bias lines, so the trimmed IIP3 is back well inside the microsecond.
+The limits are the project's own: 10 uA with en low, at every corner and at the fast, hot, high-supply case where leakage peaks, and 1 us to wake. The last column is the function bench's cold start of the supply. vpd comes back within half the DAC's smallest step (4.25 mV) about 0.1 us after the bias lines, so the trimmed IIP3 is back well inside the microsecond.
 
 ## Curves
 

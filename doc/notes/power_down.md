@@ -35,7 +35,7 @@ The tone window is checked against the settled .ac gain at the same code (row wa
 | ff_cold | 0.072 uA | 0.179 us | 0.241 us | 0.033 dB | 12.0 mV | 10.4 mV |
 | ff, 85 C, 1.32 V | 5.99 uA | 0.177 us | 0.237 us | 0.033 dB | 17.1 mV | 19.1 mV |
 
-Leakage peaks at the fast, hot, high-supply case, as the plan estimated (4 to 7 uA), and it is mostly the subthreshold current of M1a's 300 um with 1.32 V across it. The noise bench at ss_hot reads 4.694 dB with the clamps, against 4.695 dB on commit cccee97 before them.
+Leakage peaks at the fast, hot, high-supply case, as the plan estimated (4 to 7 uA). At the crossings (make crossings on commit caec158) the wake bench read at most 5.41 uA (fast and hot at 1.08 V) and a wake time of at most 0.45 us (slow and cold with typical passives). The noise bench at ss_hot reads 4.694 dB with the clamps, against 4.695 dB on commit cccee97 before them.
 
 ## The start-up fault
 With MST's gate tied to its own source (tests/faults/startup_gate.patch), the reference does not start from power-down at any corner. In the faults check of the sign-off run of commit 55a695f (extracted), the lines are still off 1 us after the edge, so wake_time reads the whole run (1.0055 us) at all four corners, and the tone gain there reads -15.1 to -15.7 dB. On a supply ramp the same fault goes unseen, because the subthreshold current grows with VDD (note on the start-up of the beta multiplier). The fault is therefore aimed at wake_time, which catches it.
