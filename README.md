@@ -87,7 +87,7 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 | `make wake-envelope` | the gain of a tone every 20 ns through the wake-up from en at tt and ss_cold, written to doc/runs/wake_envelope.md |
 | `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of `.ci/run` on commit 55a695f took 27.0 minutes of wall time and 146 CPU minutes on 8 cores (the noolin rows 16 minutes, its faults 4.5 minutes, noolin_core 5 minutes), with a recorded run on two of the cores throughout.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of `.ci/run` on a clean clone of commit ea4a806 took 21.4 minutes of wall time and 132 CPU minutes on an otherwise idle machine with 8 cores (the noolin rows 12.6 minutes, its faults 3.5 minutes, noolin_core 4.6 minutes), and every sign-off figure equalled that of the run of 55a695f.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, OpenVAF for the model, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
