@@ -1,7 +1,7 @@
 # Power-down and wake-up
 
 ## Design
-The pin en runs the macro when high and powers it down when low. One inverter in bias_gen makes the complement (powerdown), and eight minimum devices (1 um by 0.13 um) clamp the bias lines:
+The pin en runs the macro when high and powers it down when low. One inverter in bias_gen makes the complement (powerdown), and seven minimum devices (1 um by 0.13 um) clamp the bias lines:
 
 | line | clamped to | clamp | effect |
 |---|---|---|---|
