@@ -310,3 +310,28 @@ def test_other_errors_are_not_caught():
         raise OwnError("a bug")
     with pytest.raises(OwnError):
         recorded_runs.exit_with(main, "power_sweep")
+
+
+# STAMPS
+KINDS = {"command": str, "tree": str, "default code": int}
+
+
+def test_stamp_reads_back_what_was_written(tmp_path):
+    stamp = tmp_path / "runs_provenance.json"
+    recorded_runs.write_stamp(stamp, ["make power-sweep", "commit abc1234", 7])
+    assert recorded_runs.read_stamp(stamp, tmp_path, KINDS) == ["make power-sweep", "commit abc1234", 7]
+
+
+def test_missing_stamp_fails(tmp_path):
+    with pytest.raises(recorded_runs.RunError, match="was not written, so the runs in"):
+        recorded_runs.read_stamp(tmp_path / "none.json", tmp_path, KINDS)
+
+
+@pytest.mark.parametrize("text", ['["make", "commit abc1234"]', '["make", "commit abc1234", 7, 8]',
+                                  '["make", "commit abc1234", "7"]', '["make", "", 7]', '[7, "commit abc1234", "make"]',
+                                  '["make", "commit abc1234", true]', '{"command": "make"}', "not json"])
+def test_garbled_stamp_fails(tmp_path, text):
+    stamp = tmp_path / "runs_provenance.json"
+    stamp.write_text(text)
+    with pytest.raises(recorded_runs.RunError, match="does not hold the command, the tree and the default code"):
+        recorded_runs.read_stamp(stamp, tmp_path, KINDS)

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import re
 import statistics
@@ -180,15 +179,14 @@ def main(argv=None):
         log = recorded_runs.log_file(out)
         if not log.is_file() or f"--corner {arguments.corner} " not in log.read_text().partition("\n")[0]:
             raise MismatchError(f"{log} holds no run of {BENCH} at {arguments.corner}")
-        if not stamp.is_file():
-            raise MismatchError(f"{stamp} was not written, so the runs in {out} are not of this command")
         read_again = command
-        command, tree, started = json.loads(stamp.read_text())
+        command, tree, started = recorded_runs.read_stamp(stamp, out, {"command": str, "tree": str, "start": str},
+                                                          MismatchError)
     else:
         record = recorded_runs.provenance(command)
         tree, started = record.tree, record.started
         out.parent.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(json.dumps([command, tree, started]))
+        recorded_runs.write_stamp(stamp, [command, tree, started])
         run = recorded_runs.simulate(recorded_runs.Job(BENCH, arguments.corner, out, cores=arguments.cores))
         if not run.finished:
             raise MismatchError(f"signoff exited with {run.returncode}; see {run.log}")

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import os
 import re
@@ -289,15 +288,14 @@ def main(argv=None):
     command = recorded_runs.run_command("make power-sweep", "tools/power_sweep.py",
                                         sys.argv[1:] if argv is None else argv)
     if arguments.read_only:
-        if not stamp.is_file():
-            raise SweepError(f"{stamp} was not written, so the runs in {out} are not of this command")
-        tree, started, default = json.loads(stamp.read_text())
+        tree, started, default = recorded_runs.read_stamp(stamp, out, {"tree": str, "start": str, "default code": int},
+                                                          SweepError)
     else:
         default = trim.default_code() if arguments.code is None else arguments.code
         record = recorded_runs.provenance(command)
         tree, started = record.tree, record.started
         out.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(json.dumps([tree, started, default]))
+        recorded_runs.write_stamp(stamp, [tree, started, default])
     codes = (default, 0)
     # The longest run goes first, so that two workers finish together.
     jobs = [job(default, 1, out)] + [job(code, 2, out) for code in codes]

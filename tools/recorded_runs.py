@@ -1,4 +1,5 @@
 import datetime
+import json
 import os
 import re
 import subprocess
@@ -146,6 +147,27 @@ def provenance(command):
     changed = tuple(git("diff", "--name-only", "HEAD").split())
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return Provenance(commit, changed, started, command)
+
+
+def write_stamp(stamp, entries):
+    """Keeps what made a record's runs beside them, for a later read-only pass."""
+    Path(stamp).write_text(json.dumps(list(entries)))
+
+
+def read_stamp(stamp, out, kinds, error=RunError):
+    """Entries that write_stamp kept, one for each name of kinds, each of its type and not empty."""
+    stamp = Path(stamp)
+    if not stamp.is_file():
+        raise error(f"{stamp} was not written, so the runs in {out} are not of this command")
+    try:
+        found = json.loads(stamp.read_text())
+    except ValueError:
+        found = None
+    if (not isinstance(found, list) or len(found) != len(kinds)
+            or not all(type(item) is kind and item != "" for item, kind in zip(found, kinds.values()))):
+        names = [f"the {name}" for name in kinds]
+        raise error(f"{stamp} does not hold {', '.join(names[:-1])} and {names[-1]} of the runs")
+    return found
 
 
 def run_command(make, script, argv):

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import re
 import sys
@@ -20,6 +19,7 @@ WINDOW = re.compile(r"^gain_db_(\d+)$")
 # after an error may print a plausible gain.
 ERROR = re.compile(r"^(error\b(?!\s*=)|fatal\b)|\bfailed!$", re.I)
 DELAYS_NS = tuple(range(0, 1001, 20))
+STAMP = {"command": str, "tree": str, "start": str}
 WITHIN_DB = 1.0
 
 
@@ -111,18 +111,6 @@ def check_command_log(job):
         raise WakeError(f"{log} holds no run of {BENCH} at {job.corner}")
 
 
-def read_stamp(stamp, out):
-    if not stamp.is_file():
-        raise WakeError(f"{stamp} was not written, so the runs in {out} are not of this command")
-    try:
-        found = json.loads(stamp.read_text())
-    except ValueError:
-        found = None
-    if not isinstance(found, list) or len(found) != 3 or not all(isinstance(item, str) and item for item in found):
-        raise WakeError(f"{stamp} does not hold the command, the tree and the start of the runs")
-    return found
-
-
 # DOCUMENT
 def within_words(envelope):
     delay = envelope.within_from
@@ -196,7 +184,7 @@ def main(argv=None):
     jobs = [recorded_runs.Job(BENCH, corner, out / corner) for corner in corners]
     read_again = None
     if arguments.read_only:
-        command_made, tree, started = read_stamp(stamp, out)
+        command_made, tree, started = recorded_runs.read_stamp(stamp, out, STAMP, WakeError)
         for job in jobs:
             check_command_log(job)
         read_again, command = command, command_made
@@ -205,7 +193,7 @@ def main(argv=None):
         record = recorded_runs.provenance(command)
         tree, started = record.tree, record.started
         out.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(json.dumps([command, tree, started]))
+        recorded_runs.write_stamp(stamp, [command, tree, started])
         envelopes = [read_run(run.folder, run.corner) if run.finished else
                      Envelope(run.corner, error=f"signoff exited with {run.returncode}; see {run.log}")
                      for run in recorded_runs.run_all(jobs, arguments.workers)]
