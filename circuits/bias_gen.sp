@@ -43,7 +43,7 @@ XMP4 idac idac_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=40 ; 23 uA at tt, Vdsat 
 * conduct between the clamped pgate and ngate. Each clamp carries only leakage, so minimum
 * devices serve. While en is high each sits on a line that a diode, a mirror or a decoupling
 * capacitor holds, where its own leakage is small against the line's current.
-XMinverter_n powerdown en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; the one inverter, drives 5 clamp gates
+XMinverter_n powerdown en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; the one inverter, drives four clamps and MPS
 XMinverter_p powerdown en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMclamp_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; against MP1's diode, 17 uA
 XMclamp_ngate ngate powerdown vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; against MN1's diode
