@@ -244,3 +244,68 @@ The plan gained a power-down pin for a receiver that listens in frames. A readin
      - medium
      - The off-current row also runs at fast, 85 C and 1.32 V, and vpd is clamped to VSS while en is low. Without the clamp the schematic held vpd at 0.13 V there and drew 72 nA more, less than estimated, and the case reads 5.99 uA with it.
      - rows off_current and off_current_fast_hot of the wake bench
+
+Findings of the review of the single-ended macro and of the differential plan
+-----------------------------------------------------------------------------
+
+A review of the single-ended macro as landed found four faults in what it shows, and a review of the plan of the differential version with a gain step found six in the plan. The differential was built on the plan as changed by them. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 35
+     - The datasheet gives IIP3 at 7.25 GHz only, while a UWB pulse fills 6.0 to 8.5 GHz, and the post-distortion is narrow.
+     - medium
+     - A recorded run gives IIP3 with tones at 6.0, 7.2 and 8.4 GHz (each with its neighbour 100 MHz up), at the default code and at code 0, for both macros at tt and for the single-ended macro at every corner, against the plan's aims of 3 dB at the band's edges.
+     - make iip3-band (recorded run "IIP3 across the band")
+   * - 36
+     - With -35 dBm tones the products lie near 97 dB below the tones, and the extraction's two-tone at 2 ps steps read the improvement at code 7 as 4.2 dB where 0.5 ps steps read 3.3 dB.
+     - medium
+     - The -35 dBm two-tones run at 2, 1, 0.5 and 0.25 ps until halving the step moves the figure by less than 0.1 dB, and the recorded small-tone figures are replaced by the converged ones. The differential's two-tone bench runs at 1 ps, since 2 ps read its code 0 1.4 dB low.
+     - make iip3-band; note "The differential two-tone's time step"
+   * - 37
+     - The trim window runs out at the slow corners (best code 15 at ss_hot and 13 at ss_cold), and the differential shares the DAC.
+     - medium
+     - The DAC's window is the next work, for both macros. The differential's M1b is sized so that its picks at tt lie at codes 6 and 3, low in the window, where the slow corners' upward shift has room.
+     - pending row trim_window; the differential's pick rows at tt
+   * - 38
+     - CI took 25.6 minutes of 30 on a clean clone and about 150 CPU minutes before the differential's benches, the function bench about 360 s a corner on the extraction.
+     - medium
+     - The configurations run side by side, and every new bench is timed on its schematic at tt and projected to its extraction.
+     - CI's wall time in the README; note "Bench times of the differential"
+   * - 39
+     - At the same density each side's cubic current is (1 + A)^2 times the single-ended one, so an unchanged M1b can neither reach it inside the shared window nor lie opposite it.
+     - high
+     - M1b was sized for the pair on its own by transistor two-tones over width, L2 and code. The plan's twice-the-single-ended M1b read worse than code 0 at every code, and 0.85 um with L2 at 3.0 nH a side meets the improvement in both modes.
+     - rows iip3_high, iip3_low, pd_improvement_high and pd_improvement_low of the differential; notes "The differential's M1b against the plan's size" and "The differential's product split by device"
+   * - 40
+     - Uncoupled inductors give the second harmonic and the difference tone each side's single-ended impedance at x and y, so each half keeps its single-ended narrowness.
+     - high
+     - Ls, Ld and Lo are centre-tapped pairs of the lumped Q = 10 model with k = 0.6, and vb2's decoupling is 5 pF for both halves. The pair's two-tone has not yet been compared with its half circuit's.
+     - the differential's two-tone bench; make iip3-band
+   * - 41
+     - Low gain removes the output stage's product, which M1b cancels, so a cancellation tuned against it leaves M1b adding to M1a's product in low gain.
+     - high
+     - Each mode has its own code. The split by device shows M1b opposite the output stage in high gain and opposite M1a in low gain, and the low mode's IIP3 lies above the high mode's.
+     - rows pd_improvement_low and iip3_low_against_high; pick rows of both modes
+   * - 42
+     - With the steering switches in the slices' gate return, behind a 2 kOhm pass device, the step is about 1.7 dB instead of 12.
+     - medium
+     - Each switched line is decoupled at its slices by 1.2 pF, 25 times its gate, with the decoder's drivers behind it. The lines' charges do not cancel on vb2 as the plan expected, and the gain still settles well within 100 ns.
+     - rows gain_step_low, gain_step_high and gain_switch; fault gain_lines_swapped; note "Charge of the gain lines on vb2"
+   * - 43
+     - At the single-ended run times the differential alone would need 131 to 148 CPU minutes before its device count doubles, and CI would pass 120 minutes on a 2-core machine.
+     - high
+     - Function, gain switch and wake share one cold-start transient, the tone runs only in the windows that are read, and the configurations run side by side. Each bench's CPU time on the schematic is projected to its extraction.
+     - note "Bench times of the differential"; CI's wall and CPU time in the README
+   * - 44
+     - The single-ended model holds M1a's gate at AC ground, so it cannot represent the cross-coupled gate.
+     - medium
+     - Until the differential model exists, each mode's code comes from transistor two-tones at codes 1 to 10 at tt, and the bench confirms the pick against both neighbours.
+     - rows pick_high and pick_low; pending row differential_model
