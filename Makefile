@@ -36,8 +36,20 @@ test:
 rules: build/gds/noolin_core.gds
 	$(PYTHON) layout/rules.py $<
 
+# The configurations run side by side, each into its own log, printed in turn when all are done.
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/logs/signoff_$$name.log 2>&1 & echo $$! > build/logs/signoff_$$name.pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/logs/signoff_$$name.pid) || { echo "signoff run $$config failed"; status=1; }; \
+		cat build/logs/signoff_$$name.log; \
+	done; \
+	exit $$status
 
 # ONE BENCH AT ONE CORNER
 sim:
@@ -69,6 +81,14 @@ mismatch-ss-cold: gds model
 .PHONY: wake-envelope
 wake-envelope: gds model
 	$(PYTHON) tools/wake_envelope.py --out build/wake_envelope --report doc/runs/wake_envelope.md --workers 2
+
+# IIP3 at three pairs of tones across the band and the -35 dBm two-tone at tt against the time
+# step. The single-ended macro runs extracted at every signed-off corner and the differential's
+# schematic at tt in both gain modes, two runs at a time.
+.PHONY: iip3-band
+iip3-band: gds
+	$(PYTHON) tools/iip3_band.py --out build/iip3_band --report doc/runs/iip3_band.md \
+		--plot doc/plots/iip3_band.png --workers 2
 
 # DATASHEET
 # The frequency curves take each corner's trim code from a sign-off run, or from

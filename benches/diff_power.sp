@@ -43,6 +43,12 @@ foreach gain_value 1 0
   let supply = 0
   meas tran current avg idd from=16u to=20u
   meas tran supply avg v(vdd) from=16u to=20u
+  * avg shortens its window to the run's end, so a run cut short must stop the bench
+  let end_time = vecmax(time)
+  if end_time lt 19.99e-6
+    echo "power: the $mode_name mode's run ends before its window does"
+    quit 1
+  end
   if current le 0
     echo "power: no supply current measured in the $mode_name mode"
     quit 1

@@ -39,6 +39,12 @@ let current_slow = -1
 let final_slow = -1
 meas tran current_slow find idd at=30u
 meas tran final_slow avg idd from=38u to=40u
+* avg shortens its window to the run's end, so a run cut short must stop the bench
+let end_slow = vecmax(time)
+if end_slow lt 39.99e-6
+  echo "startup: the slow-ramp run ends before its final window does"
+  quit 1
+end
 if current_slow lt -0.5
   echo "startup: no supply current measured 10 us after the slow ramp"
   quit 1
@@ -73,6 +79,11 @@ let current_fast = -1
 let final_fast = -1
 meas tran current_fast find idd at=10.01u
 meas tran final_fast avg idd from=18.01u to=20.01u
+let end_fast = vecmax(time)
+if end_fast lt 20.009e-6
+  echo "startup: the fast-ramp run ends before its final window does"
+  quit 1
+end
 if current_fast lt -0.5
   echo "startup: no supply current measured 10 us after the fast ramp"
   quit 1

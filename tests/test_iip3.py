@@ -92,6 +92,95 @@ def test_worse_side_in_both_orders(products, worse):
     assert (reading.iip3_dbm == reading.high_dbm) == (worse == "high")
 
 
+# OTHER PAIRS
+def pair_tones(time, pair, amplitudes=(AMPLITUDE, AMPLITUDE)):
+    return sum(a * np.cos(2 * math.pi * f * time + phase) for a, f, phase in zip(amplitudes, pair, (0.3, 1.1)))
+
+
+def test_products_lie_beside_their_nearer_tones():
+    assert iip3.products((6.0e9, 6.1e9)) == pytest.approx((5.9e9, 6.2e9), abs=1)
+    assert iip3.products((8.5e9, 8.4e9)) == pytest.approx((8.6e9, 8.3e9), abs=1)
+    assert iip3.products(iip3.TONES) == pytest.approx(iip3.PRODUCTS, abs=1)
+
+
+@pytest.mark.parametrize("pair", [(7.2e9, 7.2e9), (0.0, 7.2e9), (3.0e9, 7.2e9), (math.nan, 7.2e9)])
+def test_pair_that_is_no_two_tone_fails(pair):
+    with pytest.raises(iip3.WaveformError):
+        iip3.products(pair)
+
+
+@pytest.mark.parametrize("pair", [(6.0e9, 6.1e9), (8.4e9, 8.5e9), (8.5e9, 8.4e9)])
+@pytest.mark.parametrize("a3", [-0.8, 0.8])
+def test_cubic_at_another_pair(pair, a3):
+    time = jittered_time()
+    x = pair_tones(time, pair)
+    reading = iip3.iip3(time, 3.0 * x + a3 * x ** 3, tones=pair)
+    assert reading.iip3_dbm == pytest.approx(expected_cubic(3.0, a3), abs=0.01)
+
+
+def test_doubling_the_cubic_at_another_pair_costs_three_db():
+    time = jittered_time()
+    x = pair_tones(time, (6.0e9, 6.1e9))
+    once = iip3.iip3(time, 3.0 * x - 0.1 * x ** 3, tones=(6.0e9, 6.1e9)).iip3_dbm
+    twice = iip3.iip3(time, 3.0 * x - 0.2 * x ** 3, tones=(6.0e9, 6.1e9)).iip3_dbm
+    assert once - twice == pytest.approx(3.01, abs=0.02)
+
+
+def pair_lines(time, products):
+    low, high = products
+    return (1.0 * np.cos(2 * math.pi * 8.4e9 * time) + 0.8 * np.cos(2 * math.pi * 8.5e9 * time)
+            + low * np.cos(2 * math.pi * 8.3e9 * time) + high * np.cos(2 * math.pi * 8.6e9 * time))
+
+
+@pytest.mark.parametrize("products, worse", [((1e-3, 3e-3), "high"), ((3e-3, 1e-3), "low")])
+def test_worse_side_at_another_pair_in_both_orders(products, worse):
+    time = jittered_time()
+    reading = iip3.iip3(time, pair_lines(time, products), tones=(8.4e9, 8.5e9))
+    low = -20 + (0 - 20 * math.log10(products[0])) / 2
+    high = -20 + (20 * math.log10(0.8) - 20 * math.log10(products[1])) / 2
+    assert reading.low_dbm == pytest.approx(low, abs=0.01)
+    assert reading.high_dbm == pytest.approx(high, abs=0.01)
+    assert reading.iip3_dbm == pytest.approx(min(low, high), abs=0.01)
+    assert (reading.iip3_dbm == reading.high_dbm) == (worse == "high")
+
+
+def test_missing_tone_at_another_pair_fails():
+    time = jittered_time()
+    with pytest.raises(iip3.WaveformError, match="tone"):
+        iip3.iip3(time, AMPLITUDE * np.cos(2 * math.pi * 8.4e9 * time), tones=(8.4e9, 8.5e9))
+    # the default pair finds no tone in a two-tone at 6.0 and 6.1 GHz
+    with pytest.raises(iip3.WaveformError, match="tone"):
+        iip3.iip3(time, pair_tones(time, (6.0e9, 6.1e9)))
+
+
+def test_pair_off_the_window_bins_fails():
+    time = jittered_time()
+    with pytest.raises(iip3.WaveformError, match="bin"):
+        iip3.iip3(time, pair_tones(time, (6.05e9, 6.15e9)), tones=(6.05e9, 6.15e9))
+
+
+def test_step_wider_than_asked_fails():
+    time = jittered_time(shortest=1.5e-12, longest=2e-12)
+    x = pair_tones(time, (6.0e9, 6.1e9))
+    assert iip3.iip3(time, 3.0 * x - 0.8 * x ** 3, tones=(6.0e9, 6.1e9), max_step=2e-12).iip3_dbm == \
+        pytest.approx(expected_cubic(3.0, -0.8), abs=0.01)
+    with pytest.raises(iip3.WaveformError, match="step"):
+        iip3.iip3(time, 3.0 * x - 0.8 * x ** 3, tones=(6.0e9, 6.1e9), max_step=1e-12)
+
+
+def test_command_line_reads_another_pair(tmp_path):
+    time = jittered_time()
+    x = pair_tones(time, (8.4e9, 8.5e9))
+    path = write_wrdata(tmp_path / "wave.txt", time, 3.0 * x - 0.8 * x ** 3)
+    tool = str(ROOT / "tools" / "iip3.py")
+    result = subprocess.run([sys.executable, tool, str(path), "--tones", "8.4e9", "8.5e9"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert spice.values(result.stdout)["iip3_dbm"] == pytest.approx(expected_cubic(3.0, -0.8), abs=0.01)
+    result = subprocess.run([sys.executable, tool, str(path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "tone" in result.stderr
+
+
 # NUMERICAL FLOOR
 def test_linear_signal_floor_on_jittered_grid():
     time = jittered_time(seed=7, longest=3e-12)

@@ -142,11 +142,21 @@ def decibel(amplitude):
     return 20 * math.log10(max(abs(amplitude), 1e-300))
 
 
-def iip3(time, signal, pin_dbm=PIN_DBM, start=SETTLE):
+def products(tones):
+    """Third-order products 2 f1 - f2 and 2 f2 - f1, each in the place of its nearer tone."""
+    first, second = tones
+    if not (math.isfinite(first) and math.isfinite(second)) or first <= 0 or second <= 0 or first == second:
+        raise WaveformError(f"tones at {first:.4g} and {second:.4g} Hz are no two-tone")
+    if 2 * first - second <= 0 or 2 * second - first <= 0:
+        raise WaveformError(f"tones at {first:.4g} and {second:.4g} Hz put a product at or below zero")
+    return (2 * first - second, 2 * second - first)
+
+
+def iip3(time, signal, pin_dbm=PIN_DBM, start=SETTLE, tones=TONES, max_step=MAX_STEP):
     """IIP3 of a two-tone waveform, the lower of the two sides."""
-    samples = uniform(time, signal, start)
-    tone = lines(samples, TONES)
-    product = lines(samples, PRODUCTS)
+    samples = uniform(time, signal, start, max_step=max_step)
+    tone = lines(samples, tones)
+    product = lines(samples, products(tones))
     tone_db = tuple(decibel(a) for a in tone)
     product_db = tuple(decibel(a) for a in product)
     peak = np.max(np.abs(samples))
@@ -155,7 +165,7 @@ def iip3(time, signal, pin_dbm=PIN_DBM, start=SETTLE):
     if max(product_db) >= min(tone_db):
         raise WaveformError("a product is as strong as a tone, so the two-tone is not in its cubic range")
 
-    # each product beside its nearer tone: 7.1 GHz with 7.2 GHz, 7.4 GHz with 7.3 GHz
+    # each product beside its nearer tone, 7.1 GHz with 7.2 GHz and 7.4 GHz with 7.3 GHz
     low = pin_dbm + (tone_db[0] - product_db[0]) / 2
     high = pin_dbm + (tone_db[1] - product_db[1]) / 2
     return Reading(min(low, high), low, high, tone_db, product_db)
@@ -167,10 +177,13 @@ def main(argv=None):
     parser.add_argument("--column", default=None)
     parser.add_argument("--pin", type=float, default=PIN_DBM, help="available power of one tone, dBm")
     parser.add_argument("--start", type=float, default=SETTLE)
+    parser.add_argument("--tones", type=float, nargs=2, default=TONES, metavar=("FIRST", "SECOND"),
+                        help="frequencies of the two tones, Hz")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="widest time step allowed in the window, s")
     arguments = parser.parse_args(argv)
     try:
         time, signal = read_wrdata(arguments.waveform, arguments.column)
-        reading = iip3(time, signal, arguments.pin, arguments.start)
+        reading = iip3(time, signal, arguments.pin, arguments.start, tuple(arguments.tones), arguments.max_step)
     except WaveformError as error:
         print(f"iip3: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@
 
 Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor at the drain of the input device post-distorts the stage, and a 4-bit code trims its gate so that each part reaches its highest IIP3. The macro runs from 1.2 V (1.08 to 1.32 V) over -20 to 85 C and drives the sg13_lv transconductor pair of the next mixer. A pin en powers it down between the radar's frames, and it wakes within 1 us.
 
+A differential version with a 12 dB gain step, noolin_diff, stands beside it as a first cut on its schematic (section The differential version).
+
 ```
  VDD ------------------------------+---------------+
                                    Ld              |
@@ -70,6 +72,62 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 | tests/faults/startup_gate.patch | the start-up device's gate on its own source | wake_time, because the beta multiplier does not start from the held-off state of power-down (a supply ramp starts it by itself, so startup_current does not see it) |
 | tests/faults/startup_in_power_down.patch | the start-up left as it was before the power-down: MPS's gate on VSS and no clamp on sense | off_current, because MST then conducts between the clamped gate lines |
 | tests/faults/m1a_ties.patch | M1a's substrate ties and M2's ring dropped from the drawing | layout/rules.py (LU.b), the layout fault of noolin_core |
+| tests/faults/cx_to_own_source.patch | each Cx of the differential returned to its own side's source | gain of the differential, 0.85 dB against 12 dB at tt |
+| tests/faults/gain_lines_swapped.patch | the decoder's two line outputs wired to the steered cascodes in the wrong order | gain_step_low of the differential, -12.20 dB against 10.5 dB at tt |
+
+## The differential version
+
+noolin_diff is a second macro beside the single-ended one: a differential Noolin with a 12 dB gain step for a receiver that also meets strong echoes. Its input is a capacitor cross-coupled common-gate pair, each side post-distorted by its own M1b from one DAC, and each side's cascode is split into four slices, three of which hand their current to twins at VSS in low gain. Ls, Ld and Lo are centre-tapped pairs of the lumped Q = 10 model with a coupling of 0.6, and L2 is 3.0 nH a side. It shares bias_gen (with en) and trim_dac with the single-ended macro, and it is a first cut, simulated on its schematic at tt with wire-load estimates.
+
+```
+ rfin_p --Cin--+-- s_p  M1a_p -- x_p -- L2 -- y_p --+-- M2 slices --+-- out_p --> mixer pair
+               |        gate <- Cx -- s_n    |      |    (Ld pair)   |--> twins to VSS in low gain
+              Ls pair                      M1b_p                   Lo pair || Ro
+               |        gate <- Cx -- s_p    |      |                |
+ rfin_n --Cin--+-- s_n  M1a_n -- x_n -- L2 -- y_n --+-- M2 slices --+-- out_n --> mixer pair
+                                           M1b_n                   (twins to VSS in low gain)
+
+ bias_gen (en) --> vb1 (rppd to both M1a gates), vb2, idac --> trim_dac --> vpd --> both M1b gates
+ gain, en --> gain_decoder --> gain_on, gain_off (decoupled slice gate lines, at vb2 or VDD)
+```
+
+| port | direction | use |
+|---|---|---|
+| rfin_p, rfin_n | input | RF input, 100 ohm differential, AC-coupled inside |
+| out_p, out_n | output | RF output to the gates of the mixer pair |
+| code0 to code3 | input | trim code of both M1b, one code per mode, code 0 turns M1b off |
+| gain | input | high for high gain, low for the 12 dB lower gain |
+| en | input | high to run, low to power down |
+| vdd, vss | supply | 1.2 V |
+
+### Results of the differential
+
+All figures come from `signoff run signoff/noolin_diff.toml` on a clean clone of commit f52698b, on the schematic at tt. Each mode has its own code, code 6 in high gain and code 3 in low gain, picked from transistor two-tones at every code from 1 to 10.
+
+| row | limit | high gain | low gain |
+|---|---|---|---|
+| gain, 6.0 to 8.5 GHz, every code | 12 dB or more (aim 14 dB) | 18.09 dB | |
+| gain step at the same code, 6.0 to 8.5 GHz, every code | 10.5 to 13.5 dB | 11.57 to 12.20 dB | |
+| Sdd11 (100 ohm), 6.0 to 8.5 GHz, every code | -7 dB or less | -7.74 dB | -8.08 dB |
+| Rollett k, 0.5 to 20 GHz, both modes, differential and common-mode two-port | above 1 | 25.4 and 51.2 | |
+| abs(Delta), the same | below 1 | 0.850 and 0.896 | |
+| Sdc21 less Sdd21 at the mode's code over 30 mismatch samples | -25 dB or less | -54.65 dB | -53.31 dB |
+| NF, 6.0 to 8.5 GHz, every code | 4.5 dB or less (aim 4.0 dB), 10 dB or less in low gain | 3.44 dB | 11.00 dB, missed |
+| IIP3 at the mode's code, -20 dBm tones at 7.2 and 7.3 GHz | 2 dBm or more, the low mode's at least the high mode's | 14.18 dBm at code 6 | 16.56 dBm at code 3 |
+| IIP3 at code 0 | printed | 8.98 dBm | 6.28 dBm |
+| improvement over code 0 | 5 dB or more | 5.21 dB | 10.27 dB |
+| the pick against the better neighbour | 0 dB or more | 0.39 dB | 1.21 dB |
+| supply power at the mode's code | 13 mW or less | 10.89 mW | 10.87 mW |
+| tone gain after a cold start of the supply | 12 dB or more | 20.18 dB | |
+| tone gain 100 ns after a gain switch, against the new mode's settled gain, both ways | within 1 dB | 0.015 dB, the larger of the two | |
+| wake-up from en, until the tone gain stays within 1 dB | 1 us or less | 0.098 us | |
+| supply current with en low | 10 uA or less | 0.16 uA | |
+| supply current 10 us after a slow and a fast supply ramp | 1 mA or more | 9.08 mA | |
+| settling after the ramps | 10 us or less | 0.10 us | |
+
+Every limit is the plan's (architecture, section Differential version with a gain step), as rows of the project's own configuration. The sign-off run of noolin_diff ends in SIGNOFF OPEN, with nf_low its one open row. Every gain is the differential voltage at the mixer pair over the incident differential wave. The gain row is the lowest over the band and every code, and the tone gains are read at 7.25 GHz at the mode's code.
+
+The corners, the mismatch run of IIP3, the drawing of the core, the differential model and the differential's datasheet are parts not built, and they stand in signoff/pending with the row that misses. The notes in doc/notes whose names begin with diff give M1b's sizing, the product split by device in both modes, the two-tone's time step, the low mode's noise, the gain lines' charge on vb2 and each bench's CPU time with its projection to the extraction. IIP3 across the band for both macros is a recorded run (`make iip3-band`).
 
 ## Building and checking
 
@@ -85,6 +143,7 @@ Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, tra
 | `make power-sweep` | two-tone and single-tone output levels against input power at tt, written to doc/runs/power_sweep.md |
 | `make mismatch-ss-cold` | the mismatch bench's 30 fixed seeds at ss_cold on the model, written to doc/runs/mismatch_ss_cold.md |
 | `make wake-envelope` | the gain of a tone every 20 ns through the wake-up from en at tt and ss_cold, written to doc/runs/wake_envelope.md |
+| `make iip3-band` | transistor two-tone IIP3 with tones at 6.0, 7.2 and 8.4 GHz at the default code and code 0, for the single-ended macro at every corner and the differential in both modes at tt, and the -35 dBm two-tones against the time step, written to doc/runs/iip3_band.md |
 | `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
 `.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The whole of `.ci/run` on a clean clone of commit ea4a806 took 21.4 minutes of wall time and 132 CPU minutes on an otherwise idle machine with 8 cores (the noolin rows 12.6 minutes, its faults 3.5 minutes, noolin_core 4.6 minutes), and every sign-off figure equalled that of the run of 55a695f.
@@ -95,11 +154,11 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 
 | folder | contents |
 |---|---|
-| circuits | one block a file: cg_stage, pd_aux, folded_cascode, bias_gen, trim_dac, the core, the macro and the inductor model |
+| circuits | one block a file: cg_stage, pd_aux, folded_cascode, bias_gen, trim_dac, the core, the macro and the inductor model; for the differential cg_pair, pd_aux_diff, steered_cascode, gain_decoder, its core, its macro and the centre-tapped inductor pair |
 | benches | plain ngspice decks for signoff (the wake-up from en among them), the trim search's characterisation and two-tone, the recorded runs, the mixer load and the code and en pins |
 | layout | the core's drawing (gdstk with the kit's PCells), its PNG and the project's rule check |
 | model | the Verilog-A model of the core (noolin.va) |
 | tools | gm/ID tables, the trim search with its IIP3 measurement, fits and model parameters, the mismatch bench, the recorded runs on their shared module (recorded_runs.py) and the datasheet's plots |
 | tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the two configurations (noolin, kind models, and noolin_core, kind analog), the copies of the locked limits and the pending list |
+| signoff | the three configurations (noolin and noolin_diff, kind models, and noolin_core, kind analog), the copies of the locked limits and the pending list |
 | doc | the datasheet and its plots, the model's description, the design review, design notes and recorded runs |

@@ -1,0 +1,212 @@
+# IIP3 across the band
+
+Written by tools/iip3_band.py (`python3 tools/iip3_band.py --read-only --out build/iip3_band --report doc/runs/iip3_band.md --plot doc/plots/iip3_band.png`). Do not edit by hand.
+
+We ran `make iip3-band` on the working tree of commit 0e8b3c4, which differed from it in Makefile, tests/test_iip3.py, tools/iip3.py, tools/recorded_runs.toml, starting at 2026-12-25 03:28 UTC, with its runs in build/iip3_band. We read those runs again with `python3 tools/iip3_band.py --read-only --out build/iip3_band --report doc/runs/iip3_band.md --plot doc/plots/iip3_band.png`. Each figure is one transistor two-tone, one run of the command of its macro below.
+
+| macro | netlist | command | each tone's available power from | output read | trimmed code | netlist digest |
+|---|---|---|---|---|---|---|
+| noolin | extracted layout of noolin_core | `signoff sim tools/recorded_runs.toml two_tone_band --corner C --at code=N --at frequency=F --at pin=P --at step=S` | a 50-ohm source | v(out) | 10 | 85df078048eb |
+| noolin_diff | schematic of noolin_diff_core | `signoff sim build/iip3_band/noolin_diff.toml two_tone_band --corner C --at code=N --at frequency=F --at pin=P --at step=S --at gain_mode=M` | a 100-ohm differential source through an ideal balun | v(out_p) less v(out_n) | 6 in high gain, 3 in low gain | 391f539c5c9e |
+
+The configuration of noolin_diff is written beside its runs. It includes signoff/noolin_diff.toml and names benches/diff_two_tone_band.sp as its bench, because the sign-off configuration names no band bench.
+
+We checked the netlist of every run against its macro's, the extraction by Magic or the schematic. The digest covers the cells and the deck that a run simulated, less the settings, and every run of a macro must give one digest, or else a file changed under the command and all its runs fail. Two tones 100 MHz apart drive the macro with the mixer load in place, under the trapezoidal rule. The output is read over exactly 10 ns after 2 ns of settling. Each product, 2 f1 - f2 and 2 f2 - f1, is read beside its nearer tone, and IIP3 is the lower of the two sides' figures, as in the trim bench. Code 0 turns M1b off, and the improvement is the trimmed code's IIP3 less that of code 0.
+
+The -20 dBm two-tones run at 2 ps steps. On the extraction at tt that step read -20 dBm tones within 0.25 dB of 0.5 ps (Notes on the tools and the kit, section ngspice), so the band figures carry that much. The -35 dBm two-tones, whose weaker side's product lies 80 to 103 dB below its tone, are shown against half the step. The datasheet's figures with -35 dBm tones (section Large-signal behaviour) were read at 2 ps, and the figures at the finest step below stand in their place.
+
+![IIP3 against frequency](../plots/iip3_band.png)
+
+## Against the plan
+
+The plan asks for an improvement of 5 dB at 7.25 GHz and aims at 3 dB at 6.0 and at 8.5 GHz and 3 dB with -35 dBm tones, each at tt (architecture, section Differential version with a gain step, and the design review of the plan for the differential version). Each band figure is read on the pair of tones at that end or at the middle of the band. Each small-tone figure is the code's IIP3 at its finest step less that of code 0 at its own, and it is decided only where both have converged.
+
+| macro | improvement over code 0 | plan (dB) | figure (dB) | verdict |
+|---|---|---|---|---|
+| noolin | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 0.29 | missed |
+| noolin | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 6.12 | met |
+| noolin | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 3.62 | met |
+| noolin | -35 dBm tones at 7.2 and 7.3 GHz, code 10 | 3 | 0.26 | missed |
+| noolin | -35 dBm tones at 7.2 and 7.3 GHz, code 7 | 3 | 3.28 | met |
+| noolin_diff, high gain | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 4.18 | met |
+| noolin_diff, high gain | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 6.60 | met |
+| noolin_diff, high gain | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 2.57 | missed |
+| noolin_diff, high gain | -35 dBm tones at 7.2 and 7.3 GHz, code 6 | 3 | 0.34 | undecided, not converged |
+| noolin_diff, low gain | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 5.28 | met |
+| noolin_diff, low gain | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 10.84 | met |
+| noolin_diff, low gain | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 3.30 | met |
+| noolin_diff, low gain | -35 dBm tones at 7.2 and 7.3 GHz, code 3 | 3 | 4.95 | met |
+
+## noolin across the band with -20 dBm tones
+
+| corner | tones (GHz) | code 10 IIP3 (dBm) | weaker side | code 0 IIP3 (dBm) | weaker side | improvement (dB) |
+|---|---|---|---|---|---|---|
+| tt | 6.0 and 6.1 | 11.08 | lower | 10.79 | lower | 0.29 |
+| tt | 7.2 and 7.3 | 17.06 | lower | 10.94 | upper | 6.12 |
+| tt | 8.4 and 8.5 | 9.09 | upper | 5.47 | upper | 3.62 |
+| ss_hot | 6.0 and 6.1 | 9.74 | lower | 9.24 | lower | 0.49 |
+| ss_hot | 7.2 and 7.3 | 9.98 | upper | 6.72 | upper | 3.26 |
+| ss_hot | 8.4 and 8.5 | 5.55 | upper | 2.95 | upper | 2.60 |
+| ss_cold | 6.0 and 6.1 | 8.60 | lower | 7.56 | lower | 1.04 |
+| ss_cold | 7.2 and 7.3 | 10.38 | lower | 8.56 | lower | 1.82 |
+| ss_cold | 8.4 and 8.5 | 6.33 | upper | 5.38 | upper | 0.95 |
+| ff_cold | 6.0 and 6.1 | 11.88 | lower | 11.97 | lower | -0.09 |
+| ff_cold | 7.2 and 7.3 | 14.68 | lower | 14.72 | lower | -0.05 |
+| ff_cold | 8.4 and 8.5 | 12.42 | upper | 8.41 | upper | 4.01 |
+
+The improvement at each place of the plan, at tt and at the corner where it is lowest:
+
+| plan at | tones (GHz) | plan (dB) | improvement at tt (dB) | at tt | lowest over the corners (dB) |
+|---|---|---|---|---|---|
+| 6.0 GHz | 6.0 and 6.1 | 3 | 0.29 | missed | -0.09 (ff_cold) |
+| 7.25 GHz | 7.2 and 7.3 | 5 | 6.12 | met | -0.05 (ff_cold) |
+| 8.5 GHz | 8.4 and 8.5 | 3 | 3.62 | met | 0.95 (ss_cold) |
+
+## noolin with -35 dBm tones against the time step
+
+Each code runs at 2 ps, 1 ps and 0.5 ps steps and then at half the finest step until a step and its half differ by less than 0.1 dB, down to 0.25 ps. The first steps are run even where two of them agree, because two steps can agree by chance. The tones lie at 7.2 and 7.3 GHz at tt.
+
+| code | 2 ps (dBm) | 1 ps (dBm) | 0.5 ps (dBm) | 0.25 ps (dBm) | finest step | IIP3 there (dBm) | less the IIP3 at twice the step (dB) | converged |
+|---|---|---|---|---|---|---|---|---|
+| code 10 | 13.78 | 13.80 | 13.25 | 13.18 | 0.25 ps | 13.18 | -0.07 | yes |
+| code 0 | 12.45 | 12.77 | 12.92 | 12.92 | 0.25 ps | 12.92 | +0.01 | yes |
+| code 7 | 16.64 | 16.56 | 16.25 | 16.21 | 0.25 ps | 16.21 | -0.04 | yes |
+
+The improvement with -35 dBm tones is each code's figure at its finest step less that of code 0 at its own.
+
+| code | improvement over code 0 (dB) | steps | plan (dB) | verdict |
+|---|---|---|---|---|
+| code 10 | 0.26 | 0.25 ps against 0.25 ps | 3 | missed |
+| code 7 | 3.28 | 0.25 ps against 0.25 ps | 3 | met |
+
+## noolin_diff, high gain across the band with -20 dBm tones
+
+| corner | tones (GHz) | code 6 IIP3 (dBm) | weaker side | code 0 IIP3 (dBm) | weaker side | improvement (dB) |
+|---|---|---|---|---|---|---|
+| tt | 6.0 and 6.1 | 9.90 | lower | 5.72 | lower | 4.18 |
+| tt | 7.2 and 7.3 | 14.21 | upper | 7.61 | lower | 6.60 |
+| tt | 8.4 and 8.5 | 9.44 | upper | 6.87 | upper | 2.57 |
+
+## noolin_diff, high gain with -35 dBm tones against the time step
+
+Each code runs at 2 ps, 1 ps and 0.5 ps steps and then at half the finest step until a step and its half differ by less than 0.1 dB, down to 0.25 ps. The first steps are run even where two of them agree, because two steps can agree by chance. The tones lie at 7.2 and 7.3 GHz at tt.
+
+| code | 2 ps (dBm) | 1 ps (dBm) | 0.5 ps (dBm) | 0.25 ps (dBm) | finest step | IIP3 there (dBm) | less the IIP3 at twice the step (dB) | converged |
+|---|---|---|---|---|---|---|---|---|
+| code 6 | 8.66 | 8.65 | 8.49 | 8.19 | 0.25 ps | 8.19 | -0.31 | no |
+| code 0 | 7.83 | 7.81 | 7.84 | not run | 0.5 ps | 7.84 | +0.03 | yes |
+
+- Code 6 has not converged. At 0.25 ps it reads 8.19 dBm, 0.31 dB below its figure at 0.5 ps, against less than 0.1 dB that we ask.
+
+The improvement with -35 dBm tones is each code's figure at its finest step less that of code 0 at its own.
+
+| code | improvement over code 0 (dB) | steps | plan (dB) | verdict |
+|---|---|---|---|---|
+| code 6 | 0.34 | 0.25 ps against 0.5 ps | 3 | undecided, not converged |
+
+## noolin_diff, low gain across the band with -20 dBm tones
+
+| corner | tones (GHz) | code 3 IIP3 (dBm) | weaker side | code 0 IIP3 (dBm) | weaker side | improvement (dB) |
+|---|---|---|---|---|---|---|
+| tt | 6.0 and 6.1 | 10.83 | lower | 5.56 | upper | 5.28 |
+| tt | 7.2 and 7.3 | 16.49 | upper | 5.65 | upper | 10.84 |
+| tt | 8.4 and 8.5 | 10.71 | upper | 7.41 | lower | 3.30 |
+
+## noolin_diff, low gain with -35 dBm tones against the time step
+
+Each code runs at 2 ps, 1 ps and 0.5 ps steps and then at half the finest step until a step and its half differ by less than 0.1 dB, down to 0.25 ps. The first steps are run even where two of them agree, because two steps can agree by chance. The tones lie at 7.2 and 7.3 GHz at tt.
+
+| code | 2 ps (dBm) | 1 ps (dBm) | 0.5 ps (dBm) | 0.25 ps (dBm) | finest step | IIP3 there (dBm) | less the IIP3 at twice the step (dB) | converged |
+|---|---|---|---|---|---|---|---|---|
+| code 3 | 10.96 | 10.75 | 10.08 | 10.02 | 0.25 ps | 10.02 | -0.06 | yes |
+| code 0 | 5.12 | 5.08 | 5.07 | not run | 0.5 ps | 5.07 | -0.01 | yes |
+
+The improvement with -35 dBm tones is each code's figure at its finest step less that of code 0 at its own.
+
+| code | improvement over code 0 (dB) | steps | plan (dB) | verdict |
+|---|---|---|---|---|
+| code 3 | 4.95 | 0.25 ps against 0.5 ps | 3 | met |
+
+## Run time
+
+ngspice's total analysis time of each run, in CPU seconds of one thread, by netlist and time step. The table of runs below gives each run's own.
+
+| netlist | step | tones (dBm) | runs | mean (s) | longest (s) | total (s) |
+|---|---|---|---|---|---|---|
+| noolin_core, extracted layout | 2 ps | -20 | 24 | 80 | 108 | 1917 |
+| noolin_core, extracted layout | 2 ps | -35 | 3 | 72 | 78 | 216 |
+| noolin_core, extracted layout | 1 ps | -35 | 3 | 124 | 129 | 372 |
+| noolin_core, extracted layout | 0.5 ps | -35 | 3 | 235 | 243 | 706 |
+| noolin_core, extracted layout | 0.25 ps | -35 | 3 | 448 | 457 | 1344 |
+| noolin_diff_core, schematic | 2 ps | -20 | 12 | 17 | 24 | 206 |
+| noolin_diff_core, schematic | 2 ps | -35 | 4 | 14 | 14 | 56 |
+| noolin_diff_core, schematic | 1 ps | -35 | 4 | 25 | 26 | 100 |
+| noolin_diff_core, schematic | 0.5 ps | -35 | 4 | 47 | 54 | 190 |
+| noolin_diff_core, schematic | 0.25 ps | -35 | 2 | 86 | 93 | 172 |
+
+## Runs
+
+| macro | corner | code | tones (GHz) | tones (dBm) | step | IIP3 (dBm) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| noolin | tt | 10 | 6.0 and 6.1 | -20 | 2 ps | 11.08 | 75.6 |
+| noolin | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 10.79 | 75.3 |
+| noolin | tt | 10 | 7.2 and 7.3 | -20 | 2 ps | 17.06 | 77.6 |
+| noolin | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 10.94 | 71.7 |
+| noolin | tt | 10 | 8.4 and 8.5 | -20 | 2 ps | 9.09 | 74.8 |
+| noolin | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 5.47 | 84.8 |
+| noolin | ss_hot | 10 | 6.0 and 6.1 | -20 | 2 ps | 9.74 | 73.4 |
+| noolin | ss_hot | 0 | 6.0 and 6.1 | -20 | 2 ps | 9.24 | 74.6 |
+| noolin | ss_hot | 10 | 7.2 and 7.3 | -20 | 2 ps | 9.98 | 68.6 |
+| noolin | ss_hot | 0 | 7.2 and 7.3 | -20 | 2 ps | 6.72 | 81.8 |
+| noolin | ss_hot | 10 | 8.4 and 8.5 | -20 | 2 ps | 5.55 | 77.5 |
+| noolin | ss_hot | 0 | 8.4 and 8.5 | -20 | 2 ps | 2.95 | 89.1 |
+| noolin | ss_cold | 10 | 6.0 and 6.1 | -20 | 2 ps | 8.60 | 75.7 |
+| noolin | ss_cold | 0 | 6.0 and 6.1 | -20 | 2 ps | 7.56 | 79.2 |
+| noolin | ss_cold | 10 | 7.2 and 7.3 | -20 | 2 ps | 10.38 | 78.9 |
+| noolin | ss_cold | 0 | 7.2 and 7.3 | -20 | 2 ps | 8.56 | 94.9 |
+| noolin | ss_cold | 10 | 8.4 and 8.5 | -20 | 2 ps | 6.33 | 80.7 |
+| noolin | ss_cold | 0 | 8.4 and 8.5 | -20 | 2 ps | 5.38 | 108.2 |
+| noolin | ff_cold | 10 | 6.0 and 6.1 | -20 | 2 ps | 11.88 | 76.3 |
+| noolin | ff_cold | 0 | 6.0 and 6.1 | -20 | 2 ps | 11.97 | 84.1 |
+| noolin | ff_cold | 10 | 7.2 and 7.3 | -20 | 2 ps | 14.68 | 74.4 |
+| noolin | ff_cold | 0 | 7.2 and 7.3 | -20 | 2 ps | 14.72 | 76.7 |
+| noolin | ff_cold | 10 | 8.4 and 8.5 | -20 | 2 ps | 12.42 | 75.2 |
+| noolin | ff_cold | 0 | 8.4 and 8.5 | -20 | 2 ps | 8.41 | 87.4 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 2 ps | 13.78 | 65.2 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 1 ps | 13.80 | 128.7 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 0.5 ps | 13.25 | 230.1 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 0.25 ps | 13.18 | 456.8 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 12.45 | 77.8 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 12.77 | 126.4 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 12.92 | 242.9 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 0.25 ps | 12.92 | 454.0 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 2 ps | 16.64 | 73.1 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 1 ps | 16.56 | 116.8 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 0.5 ps | 16.25 | 232.9 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 0.25 ps | 16.21 | 432.9 |
+| noolin_diff, high gain | tt | 6 | 6.0 and 6.1 | -20 | 2 ps | 9.90 | 13.2 |
+| noolin_diff, high gain | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 5.72 | 16.1 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -20 | 2 ps | 14.21 | 13.8 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 7.61 | 17.4 |
+| noolin_diff, high gain | tt | 6 | 8.4 and 8.5 | -20 | 2 ps | 9.44 | 13.7 |
+| noolin_diff, high gain | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 6.87 | 20.0 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 2 ps | 8.66 | 14.3 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 1 ps | 8.65 | 26.2 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 0.5 ps | 8.49 | 46.4 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 0.25 ps | 8.19 | 93.2 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 7.83 | 13.2 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 7.81 | 26.3 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 7.84 | 54.3 |
+| noolin_diff, low gain | tt | 3 | 6.0 and 6.1 | -20 | 2 ps | 10.83 | 14.1 |
+| noolin_diff, low gain | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 5.56 | 19.5 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -20 | 2 ps | 16.49 | 14.4 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 5.65 | 23.1 |
+| noolin_diff, low gain | tt | 3 | 8.4 and 8.5 | -20 | 2 ps | 10.71 | 16.3 |
+| noolin_diff, low gain | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 7.41 | 24.0 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 2 ps | 10.96 | 14.4 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 1 ps | 10.75 | 24.7 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 0.5 ps | 10.08 | 41.6 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 0.25 ps | 10.02 | 78.8 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 5.12 | 14.1 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 5.08 | 22.7 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 5.07 | 47.3 |
