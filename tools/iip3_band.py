@@ -742,9 +742,10 @@ def report(records, command, tree, started, out, plot, place, read_again=None):
         "single-ended extraction, which at tt read -20 dBm tones within 0.25 dB of 0.5 ps (Notes on the tools and "
         "the kit, section ngspice), so its band figures carry that much. The differential's run at "
         f"{step_words(MACROS['noolin_diff'].band_step)}, since 2 ps read its code 0 1.4 dB low in high gain at tt "
-        "(note on the differential two-tone's time step). The {SMALL_PIN_DBM} dBm two-tones, whose weaker side's product lies "
-        f"{products_words(records)} below its tone, are shown against half the step. The datasheet's figures with -35 dBm tones (section Large-signal behaviour) "
-        "were read at 2 ps, and the figures at the finest step below stand in their place.",
+        "(note on the differential two-tone's time step). "
+        f"The {SMALL_PIN_DBM} dBm two-tones, whose weaker side's product lies {products_words(records)} below its "
+        "tone, are shown against half the step. The datasheet's figures with -35 dBm tones (section Large-signal "
+        "behaviour) were read at 2 ps, and the figures at the finest step below stand in their place.",
         "",
         f"![IIP3 against frequency]({os.path.relpath(ROOT / plot, (ROOT / place).parent)})",
         "",
@@ -786,10 +787,11 @@ def plot(records, command, tree, path):
         axes.set_xlabel("lower tone (GHz), the upper 100 MHz above")
         axes.set_ylabel(f"IIP3 (dBm), {BAND_PIN_DBM} dBm tones")
         axes.set_xticks([frequency / 1e9 for frequency in BAND_TONES])
-        axes.set_title(f"IIP3 across the band, {heading(record)}, {macro.netlist}\n{command}, {short_tree(tree)}",
-                       fontsize=8)
+        axes.set_title(f"{heading(record)}, {macro.netlist}", fontsize=8)
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=6, ncol=2)
+    # one caption for the panels, since the command is too long to repeat over each
+    figure.suptitle(f"IIP3 across the band: {command}, {short_tree(tree)}", fontsize=8)
     return datasheet_plots.save(figure, plt, ROOT / path)
 
 

@@ -61,7 +61,7 @@ Every case of the recorded runs that misses a row or an aim of the plan stands i
 
 The improvement over code 0 read 4.63 dB in the sign-off run of commit f6340ef. The output tank sets the phase of M2's product against M1b's, so Lo now turns the total product at code 0 until M1b cancels it on both sides of the two-tone (note on post-distortion and the output tank). M1b is narrower and M2's current higher, so that NF keeps the plan's 4.7 dB at every corner (note on the noise figure against the plan's budget), and the trim confirms the codes beside the model's pick on the transistors.
 
-Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; the mismatch run at ss_cold; gain, S11 and NF against frequency; the output levels against input power, at the default code and at the best code for -35 dBm tones; and the gain of a tone through the wake-up from en.
+Recorded runs outside CI are in doc/runs: IIP3 against code at every corner, transistors beside the model; the crossings of the specification's ranges; the mismatch run at ss_cold; gain, S11 and NF against frequency; the output levels against input power, at the default code and at the best code for -35 dBm tones; the gain of a tone through the wake-up from en; and IIP3 across the band for both macros, with the -35 dBm two-tones converged in the time step.
 
 ## Planted faults
 
@@ -127,7 +127,7 @@ All figures come from `signoff run signoff/noolin_diff.toml` on a clean clone of
 
 Every limit is the plan's (architecture, section Differential version with a gain step), as rows of the project's own configuration. The sign-off run of noolin_diff ends in SIGNOFF OPEN, with nf_low its one open row. Every gain is the differential voltage at the mixer pair over the incident differential wave. The gain row is the lowest over the band and every code, and the tone gains are read at 7.25 GHz at the mode's code.
 
-The corners, the mismatch run of IIP3, the drawing of the core, the differential model and the differential's datasheet are parts not built, and they stand in signoff/pending with the row that misses. The notes in doc/notes whose names begin with diff give M1b's sizing, the product split by device in both modes, the two-tone's time step, the low mode's noise, the gain lines' charge on vb2 and each bench's CPU time with its projection to the extraction. IIP3 across the band for both macros is a recorded run (`make iip3-band`).
+The corners, the mismatch run of IIP3, the drawing of the core, the differential model and the differential's datasheet are parts not built, and they stand in signoff/pending with the row that misses. The notes in doc/notes whose names begin with diff give M1b's sizing, the product split by device in both modes, the two-tone's time step, the low mode's noise, the gain lines' charge on vb2 and each bench's CPU time with its projection to the extraction. IIP3 across the band for both macros is a recorded run (`make iip3-band`, doc/runs/iip3_band.md). On its run of commit fd3df96 at tt on the schematic, the differential's code buys 3.85, 5.21 and 2.00 dB over code 0 in high gain with tones at 6.0, 7.2 and 8.4 GHz, and 4.98, 10.27 and 1.13 dB in low gain.
 
 ## Building and checking
 

@@ -104,12 +104,29 @@ These figures come from the recorded power sweeps at tt on the extracted core (d
 |---|---|---|---|
 | gain of a -35 dBm tone at 7.25 GHz | 17.73 dB | | |
 | input-referred 1-dB compression point | about -3.4 dBm | | |
-| IIP3 read with -35 dBm tones | 13.78 dBm | 16.65 dBm | 12.44 dBm |
+| IIP3 read with -35 dBm tones, converged in the time step | 13.18 dBm | 16.21 dBm | 12.92 dBm |
 | IIP3 read with -20 dBm tones | 17.05 dBm | 13.61 dBm | 10.94 dBm |
 | IIP3 read with -15 dBm tones | 9.75 dBm | 8.74 dBm | 7.14 dBm |
 | IIP3 read with -10 dBm tones | 4.73 dBm | 4.45 dBm | 3.19 dBm |
 
-The trim's code 10 is the best at the specification's -20 dBm tones, where fifth-order terms carry about a third of the third-order product. With -35 dBm tones, in the cubic range, code 7 is the best, 4.21 dB over code 0, and code 10 reads 1.34 dB over it (note on post-distortion and the output tank). A close reflector compresses the receiver near -3.4 dBm, well above the level where it starts to intermodulate.
+The trim's code 10 is the best at the specification's -20 dBm tones, where fifth-order terms carry about a third of the third-order product. With -35 dBm tones, in the cubic range, code 7 is the best, 3.28 dB over code 0, and code 10 reads 0.26 dB over it. The power sweeps read these at 2 ps steps as 16.65, 13.78 and 12.44 dBm. The -35 dBm row above comes from the recorded band run (doc/runs/iip3_band.md, `tools/iip3_band.py` on commit fd3df96, extracted), which halved the step down to 0.25 ps until each figure moved by less than 0.1 dB. A close reflector compresses the receiver near -3.4 dBm, well above the level where it starts to intermodulate.
+
+## IIP3 across the band
+
+A UWB pulse fills 6.0 to 8.5 GHz, and the post-distortion is tuned at 7.25 GHz. The figures below are transistor two-tones with -20 dBm tones 100 MHz apart, on the extracted core at the default code 10 and at code 0, from the recorded band run (doc/runs/iip3_band.md, `tools/iip3_band.py` on commit fd3df96, 2 ps steps).
+
+| corner | tones | IIP3 at code 10 | IIP3 at code 0 | improvement |
+|---|---|---|---|---|
+| tt | 6.0 and 6.1 GHz | 11.08 dBm | 10.79 dBm | 0.29 dB |
+| tt | 7.2 and 7.3 GHz | 17.06 dBm | 10.94 dBm | 6.12 dB |
+| tt | 8.4 and 8.5 GHz | 9.09 dBm | 5.47 dBm | 3.62 dB |
+| ss_hot | 6.0, 7.2, 8.4 GHz | 9.74, 9.98, 5.55 dBm | 9.24, 6.72, 2.95 dBm | 0.49, 3.26, 2.60 dB |
+| ss_cold | 6.0, 7.2, 8.4 GHz | 8.60, 10.38, 6.33 dBm | 7.56, 8.56, 5.38 dBm | 1.04, 1.82, 0.95 dB |
+| ff_cold | 6.0, 7.2, 8.4 GHz | 11.88, 14.68, 12.42 dBm | 11.97, 14.72, 8.41 dBm | -0.09, -0.05, 4.01 dB |
+
+IIP3 stays above 5.5 dBm across the band at every corner, well above the specification's -4 dBm, but the improvement is narrow. At 6.0 GHz code 10 buys 0.29 dB at tt, against the 3 dB that the plan aims at. The corners run at code 10 here, not at their trimmed codes, so their improvement at 7.25 GHz is lower than after trim.
+
+![IIP3 against frequency](plots/iip3_band.png)
 
 ## Power-down
 

@@ -2,7 +2,7 @@
 
 Written by tools/iip3_band.py (`python3 tools/iip3_band.py --read-only --out build/iip3_band --report doc/runs/iip3_band.md --plot doc/plots/iip3_band.png`). Do not edit by hand.
 
-We ran `make iip3-band` on the working tree of commit 0e8b3c4, which differed from it in Makefile, tests/test_iip3.py, tools/iip3.py, tools/recorded_runs.toml, starting at 2026-12-25 03:28 UTC, with its runs in build/iip3_band. We read those runs again with `python3 tools/iip3_band.py --read-only --out build/iip3_band --report doc/runs/iip3_band.md --plot doc/plots/iip3_band.png`. Each figure is one transistor two-tone, one run of the command of its macro below.
+We ran `python3 tools/iip3_band.py --out build/iip3_band --report doc/runs/iip3_band.md --plot doc/plots/iip3_band.png --workers 6` on commit fd3df96, starting at 2026-12-25 04:24 UTC, with its runs in build/iip3_band. We read those runs again with `python3 tools/iip3_band.py --read-only --out build/iip3_band --report doc/runs/iip3_band.md --plot doc/plots/iip3_band.png`. Each figure is one transistor two-tone, one run of the command of its macro below.
 
 | macro | netlist | command | each tone's available power from | output read | trimmed code | netlist digest |
 |---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ The configuration of noolin_diff is written beside its runs. It includes signoff
 
 We checked the netlist of every run against its macro's, the extraction by Magic or the schematic. The digest covers the cells and the deck that a run simulated, less the settings, and every run of a macro must give one digest, or else a file changed under the command and all its runs fail. Two tones 100 MHz apart drive the macro with the mixer load in place, under the trapezoidal rule. The output is read over exactly 10 ns after 2 ns of settling. Each product, 2 f1 - f2 and 2 f2 - f1, is read beside its nearer tone, and IIP3 is the lower of the two sides' figures, as in the trim bench. Code 0 turns M1b off, and the improvement is the trimmed code's IIP3 less that of code 0.
 
-The -20 dBm two-tones run at 2 ps steps. On the extraction at tt that step read -20 dBm tones within 0.25 dB of 0.5 ps (Notes on the tools and the kit, section ngspice), so the band figures carry that much. The -35 dBm two-tones, whose weaker side's product lies 80 to 103 dB below its tone, are shown against half the step. The datasheet's figures with -35 dBm tones (section Large-signal behaviour) were read at 2 ps, and the figures at the finest step below stand in their place.
+The -20 dBm two-tones run at 2 ps steps on the single-ended extraction, which at tt read -20 dBm tones within 0.25 dB of 0.5 ps (Notes on the tools and the kit, section ngspice), so its band figures carry that much. The differential's run at 1 ps, since 2 ps read its code 0 1.4 dB low in high gain at tt (note on the differential two-tone's time step). The -35 dBm two-tones, whose weaker side's product lies 80 to 103 dB below its tone, are shown against half the step. The datasheet's figures with -35 dBm tones (section Large-signal behaviour) were read at 2 ps, and the figures at the finest step below stand in their place.
 
 ![IIP3 against frequency](../plots/iip3_band.png)
 
@@ -28,13 +28,13 @@ The plan asks for an improvement of 5 dB at 7.25 GHz and aims at 3 dB at 6.0 and
 | noolin | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 3.62 | met |
 | noolin | -35 dBm tones at 7.2 and 7.3 GHz, code 10 | 3 | 0.26 | missed |
 | noolin | -35 dBm tones at 7.2 and 7.3 GHz, code 7 | 3 | 3.28 | met |
-| noolin_diff, high gain | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 4.18 | met |
-| noolin_diff, high gain | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 6.60 | met |
-| noolin_diff, high gain | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 2.57 | missed |
+| noolin_diff, high gain | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 3.85 | met |
+| noolin_diff, high gain | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 5.21 | met |
+| noolin_diff, high gain | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 2.00 | missed |
 | noolin_diff, high gain | -35 dBm tones at 7.2 and 7.3 GHz, code 6 | 3 | 0.34 | undecided, not converged |
-| noolin_diff, low gain | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 5.28 | met |
-| noolin_diff, low gain | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 10.84 | met |
-| noolin_diff, low gain | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 3.30 | met |
+| noolin_diff, low gain | 6.0 GHz, -20 dBm tones at 6.0 and 6.1 GHz | 3 | 4.98 | met |
+| noolin_diff, low gain | 7.25 GHz, -20 dBm tones at 7.2 and 7.3 GHz | 5 | 10.27 | met |
+| noolin_diff, low gain | 8.5 GHz, -20 dBm tones at 8.4 and 8.5 GHz | 3 | 1.13 | missed |
 | noolin_diff, low gain | -35 dBm tones at 7.2 and 7.3 GHz, code 3 | 3 | 4.95 | met |
 
 ## noolin across the band with -20 dBm tones
@@ -83,9 +83,9 @@ The improvement with -35 dBm tones is each code's figure at its finest step less
 
 | corner | tones (GHz) | code 6 IIP3 (dBm) | weaker side | code 0 IIP3 (dBm) | weaker side | improvement (dB) |
 |---|---|---|---|---|---|---|
-| tt | 6.0 and 6.1 | 9.90 | lower | 5.72 | lower | 4.18 |
-| tt | 7.2 and 7.3 | 14.21 | upper | 7.61 | lower | 6.60 |
-| tt | 8.4 and 8.5 | 9.44 | upper | 6.87 | upper | 2.57 |
+| tt | 6.0 and 6.1 | 9.90 | lower | 6.05 | lower | 3.85 |
+| tt | 7.2 and 7.3 | 14.18 | upper | 8.98 | lower | 5.21 |
+| tt | 8.4 and 8.5 | 9.36 | upper | 7.35 | upper | 2.00 |
 
 ## noolin_diff, high gain with -35 dBm tones against the time step
 
@@ -108,9 +108,9 @@ The improvement with -35 dBm tones is each code's figure at its finest step less
 
 | corner | tones (GHz) | code 3 IIP3 (dBm) | weaker side | code 0 IIP3 (dBm) | weaker side | improvement (dB) |
 |---|---|---|---|---|---|---|
-| tt | 6.0 and 6.1 | 10.83 | lower | 5.56 | upper | 5.28 |
-| tt | 7.2 and 7.3 | 16.49 | upper | 5.65 | upper | 10.84 |
-| tt | 8.4 and 8.5 | 10.71 | upper | 7.41 | lower | 3.30 |
+| tt | 6.0 and 6.1 | 10.84 | lower | 5.86 | upper | 4.98 |
+| tt | 7.2 and 7.3 | 16.56 | upper | 6.28 | lower | 10.27 |
+| tt | 8.4 and 8.5 | 10.75 | upper | 9.62 | lower | 1.13 |
 
 ## noolin_diff, low gain with -35 dBm tones against the time step
 
@@ -133,80 +133,80 @@ ngspice's total analysis time of each run, in CPU seconds of one thread, by netl
 
 | netlist | step | tones (dBm) | runs | mean (s) | longest (s) | total (s) |
 |---|---|---|---|---|---|---|
-| noolin_core, extracted layout | 2 ps | -20 | 24 | 80 | 108 | 1917 |
-| noolin_core, extracted layout | 2 ps | -35 | 3 | 72 | 78 | 216 |
-| noolin_core, extracted layout | 1 ps | -35 | 3 | 124 | 129 | 372 |
-| noolin_core, extracted layout | 0.5 ps | -35 | 3 | 235 | 243 | 706 |
-| noolin_core, extracted layout | 0.25 ps | -35 | 3 | 448 | 457 | 1344 |
-| noolin_diff_core, schematic | 2 ps | -20 | 12 | 17 | 24 | 206 |
-| noolin_diff_core, schematic | 2 ps | -35 | 4 | 14 | 14 | 56 |
-| noolin_diff_core, schematic | 1 ps | -35 | 4 | 25 | 26 | 100 |
-| noolin_diff_core, schematic | 0.5 ps | -35 | 4 | 47 | 54 | 190 |
-| noolin_diff_core, schematic | 0.25 ps | -35 | 2 | 86 | 93 | 172 |
+| noolin_core, extracted layout | 2 ps | -20 | 24 | 93 | 120 | 2226 |
+| noolin_core, extracted layout | 2 ps | -35 | 3 | 64 | 65 | 192 |
+| noolin_core, extracted layout | 1 ps | -35 | 3 | 128 | 137 | 383 |
+| noolin_core, extracted layout | 0.5 ps | -35 | 3 | 237 | 249 | 712 |
+| noolin_core, extracted layout | 0.25 ps | -35 | 3 | 485 | 496 | 1455 |
+| noolin_diff_core, schematic | 2 ps | -35 | 4 | 14 | 15 | 56 |
+| noolin_diff_core, schematic | 1 ps | -20 | 12 | 26 | 29 | 308 |
+| noolin_diff_core, schematic | 1 ps | -35 | 4 | 26 | 27 | 104 |
+| noolin_diff_core, schematic | 0.5 ps | -35 | 4 | 46 | 51 | 184 |
+| noolin_diff_core, schematic | 0.25 ps | -35 | 2 | 76 | 79 | 151 |
 
 ## Runs
 
 | macro | corner | code | tones (GHz) | tones (dBm) | step | IIP3 (dBm) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| noolin | tt | 10 | 6.0 and 6.1 | -20 | 2 ps | 11.08 | 75.6 |
-| noolin | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 10.79 | 75.3 |
-| noolin | tt | 10 | 7.2 and 7.3 | -20 | 2 ps | 17.06 | 77.6 |
-| noolin | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 10.94 | 71.7 |
-| noolin | tt | 10 | 8.4 and 8.5 | -20 | 2 ps | 9.09 | 74.8 |
-| noolin | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 5.47 | 84.8 |
-| noolin | ss_hot | 10 | 6.0 and 6.1 | -20 | 2 ps | 9.74 | 73.4 |
-| noolin | ss_hot | 0 | 6.0 and 6.1 | -20 | 2 ps | 9.24 | 74.6 |
-| noolin | ss_hot | 10 | 7.2 and 7.3 | -20 | 2 ps | 9.98 | 68.6 |
-| noolin | ss_hot | 0 | 7.2 and 7.3 | -20 | 2 ps | 6.72 | 81.8 |
-| noolin | ss_hot | 10 | 8.4 and 8.5 | -20 | 2 ps | 5.55 | 77.5 |
-| noolin | ss_hot | 0 | 8.4 and 8.5 | -20 | 2 ps | 2.95 | 89.1 |
-| noolin | ss_cold | 10 | 6.0 and 6.1 | -20 | 2 ps | 8.60 | 75.7 |
-| noolin | ss_cold | 0 | 6.0 and 6.1 | -20 | 2 ps | 7.56 | 79.2 |
-| noolin | ss_cold | 10 | 7.2 and 7.3 | -20 | 2 ps | 10.38 | 78.9 |
-| noolin | ss_cold | 0 | 7.2 and 7.3 | -20 | 2 ps | 8.56 | 94.9 |
-| noolin | ss_cold | 10 | 8.4 and 8.5 | -20 | 2 ps | 6.33 | 80.7 |
-| noolin | ss_cold | 0 | 8.4 and 8.5 | -20 | 2 ps | 5.38 | 108.2 |
-| noolin | ff_cold | 10 | 6.0 and 6.1 | -20 | 2 ps | 11.88 | 76.3 |
-| noolin | ff_cold | 0 | 6.0 and 6.1 | -20 | 2 ps | 11.97 | 84.1 |
-| noolin | ff_cold | 10 | 7.2 and 7.3 | -20 | 2 ps | 14.68 | 74.4 |
-| noolin | ff_cold | 0 | 7.2 and 7.3 | -20 | 2 ps | 14.72 | 76.7 |
-| noolin | ff_cold | 10 | 8.4 and 8.5 | -20 | 2 ps | 12.42 | 75.2 |
-| noolin | ff_cold | 0 | 8.4 and 8.5 | -20 | 2 ps | 8.41 | 87.4 |
-| noolin | tt | 10 | 7.2 and 7.3 | -35 | 2 ps | 13.78 | 65.2 |
-| noolin | tt | 10 | 7.2 and 7.3 | -35 | 1 ps | 13.80 | 128.7 |
-| noolin | tt | 10 | 7.2 and 7.3 | -35 | 0.5 ps | 13.25 | 230.1 |
-| noolin | tt | 10 | 7.2 and 7.3 | -35 | 0.25 ps | 13.18 | 456.8 |
-| noolin | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 12.45 | 77.8 |
-| noolin | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 12.77 | 126.4 |
-| noolin | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 12.92 | 242.9 |
-| noolin | tt | 0 | 7.2 and 7.3 | -35 | 0.25 ps | 12.92 | 454.0 |
-| noolin | tt | 7 | 7.2 and 7.3 | -35 | 2 ps | 16.64 | 73.1 |
-| noolin | tt | 7 | 7.2 and 7.3 | -35 | 1 ps | 16.56 | 116.8 |
-| noolin | tt | 7 | 7.2 and 7.3 | -35 | 0.5 ps | 16.25 | 232.9 |
-| noolin | tt | 7 | 7.2 and 7.3 | -35 | 0.25 ps | 16.21 | 432.9 |
-| noolin_diff, high gain | tt | 6 | 6.0 and 6.1 | -20 | 2 ps | 9.90 | 13.2 |
-| noolin_diff, high gain | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 5.72 | 16.1 |
-| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -20 | 2 ps | 14.21 | 13.8 |
-| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 7.61 | 17.4 |
-| noolin_diff, high gain | tt | 6 | 8.4 and 8.5 | -20 | 2 ps | 9.44 | 13.7 |
-| noolin_diff, high gain | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 6.87 | 20.0 |
-| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 2 ps | 8.66 | 14.3 |
-| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 1 ps | 8.65 | 26.2 |
-| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 0.5 ps | 8.49 | 46.4 |
-| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 0.25 ps | 8.19 | 93.2 |
-| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 7.83 | 13.2 |
-| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 7.81 | 26.3 |
-| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 7.84 | 54.3 |
-| noolin_diff, low gain | tt | 3 | 6.0 and 6.1 | -20 | 2 ps | 10.83 | 14.1 |
-| noolin_diff, low gain | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 5.56 | 19.5 |
-| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -20 | 2 ps | 16.49 | 14.4 |
-| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 5.65 | 23.1 |
-| noolin_diff, low gain | tt | 3 | 8.4 and 8.5 | -20 | 2 ps | 10.71 | 16.3 |
-| noolin_diff, low gain | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 7.41 | 24.0 |
-| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 2 ps | 10.96 | 14.4 |
+| noolin | tt | 10 | 6.0 and 6.1 | -20 | 2 ps | 11.08 | 83.1 |
+| noolin | tt | 0 | 6.0 and 6.1 | -20 | 2 ps | 10.79 | 88.8 |
+| noolin | tt | 10 | 7.2 and 7.3 | -20 | 2 ps | 17.06 | 77.7 |
+| noolin | tt | 0 | 7.2 and 7.3 | -20 | 2 ps | 10.94 | 99.2 |
+| noolin | tt | 10 | 8.4 and 8.5 | -20 | 2 ps | 9.09 | 84.2 |
+| noolin | tt | 0 | 8.4 and 8.5 | -20 | 2 ps | 5.47 | 112.7 |
+| noolin | ss_hot | 10 | 6.0 and 6.1 | -20 | 2 ps | 9.74 | 81.9 |
+| noolin | ss_hot | 0 | 6.0 and 6.1 | -20 | 2 ps | 9.24 | 88.4 |
+| noolin | ss_hot | 10 | 7.2 and 7.3 | -20 | 2 ps | 9.98 | 87.8 |
+| noolin | ss_hot | 0 | 7.2 and 7.3 | -20 | 2 ps | 6.72 | 119.7 |
+| noolin | ss_hot | 10 | 8.4 and 8.5 | -20 | 2 ps | 5.55 | 92.7 |
+| noolin | ss_hot | 0 | 8.4 and 8.5 | -20 | 2 ps | 2.95 | 117.4 |
+| noolin | ss_cold | 10 | 6.0 and 6.1 | -20 | 2 ps | 8.60 | 111.3 |
+| noolin | ss_cold | 0 | 6.0 and 6.1 | -20 | 2 ps | 7.56 | 85.8 |
+| noolin | ss_cold | 10 | 7.2 and 7.3 | -20 | 2 ps | 10.38 | 98.7 |
+| noolin | ss_cold | 0 | 7.2 and 7.3 | -20 | 2 ps | 8.56 | 105.0 |
+| noolin | ss_cold | 10 | 8.4 and 8.5 | -20 | 2 ps | 6.33 | 81.9 |
+| noolin | ss_cold | 0 | 8.4 and 8.5 | -20 | 2 ps | 5.38 | 115.0 |
+| noolin | ff_cold | 10 | 6.0 and 6.1 | -20 | 2 ps | 11.88 | 80.5 |
+| noolin | ff_cold | 0 | 6.0 and 6.1 | -20 | 2 ps | 11.97 | 67.8 |
+| noolin | ff_cold | 10 | 7.2 and 7.3 | -20 | 2 ps | 14.68 | 73.5 |
+| noolin | ff_cold | 0 | 7.2 and 7.3 | -20 | 2 ps | 14.72 | 93.0 |
+| noolin | ff_cold | 10 | 8.4 and 8.5 | -20 | 2 ps | 12.42 | 72.7 |
+| noolin | ff_cold | 0 | 8.4 and 8.5 | -20 | 2 ps | 8.41 | 107.0 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 2 ps | 13.78 | 62.7 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 1 ps | 13.80 | 122.1 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 0.5 ps | 13.25 | 225.1 |
+| noolin | tt | 10 | 7.2 and 7.3 | -35 | 0.25 ps | 13.18 | 496.0 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 12.45 | 65.0 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 12.77 | 124.3 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 12.92 | 238.2 |
+| noolin | tt | 0 | 7.2 and 7.3 | -35 | 0.25 ps | 12.92 | 474.1 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 2 ps | 16.64 | 64.7 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 1 ps | 16.56 | 137.0 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 0.5 ps | 16.25 | 248.6 |
+| noolin | tt | 7 | 7.2 and 7.3 | -35 | 0.25 ps | 16.21 | 484.5 |
+| noolin_diff, high gain | tt | 6 | 6.0 and 6.1 | -20 | 1 ps | 9.90 | 28.9 |
+| noolin_diff, high gain | tt | 0 | 6.0 and 6.1 | -20 | 1 ps | 6.05 | 24.3 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -20 | 1 ps | 14.18 | 26.2 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -20 | 1 ps | 8.98 | 24.7 |
+| noolin_diff, high gain | tt | 6 | 8.4 and 8.5 | -20 | 1 ps | 9.36 | 26.1 |
+| noolin_diff, high gain | tt | 0 | 8.4 and 8.5 | -20 | 1 ps | 7.35 | 26.5 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 2 ps | 8.66 | 12.5 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 1 ps | 8.65 | 27.5 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 0.5 ps | 8.49 | 51.2 |
+| noolin_diff, high gain | tt | 6 | 7.2 and 7.3 | -35 | 0.25 ps | 8.19 | 79.2 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 7.83 | 15.2 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 7.81 | 25.9 |
+| noolin_diff, high gain | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 7.84 | 47.5 |
+| noolin_diff, low gain | tt | 3 | 6.0 and 6.1 | -20 | 1 ps | 10.84 | 24.2 |
+| noolin_diff, low gain | tt | 0 | 6.0 and 6.1 | -20 | 1 ps | 5.86 | 25.0 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -20 | 1 ps | 16.56 | 25.1 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -20 | 1 ps | 6.28 | 24.8 |
+| noolin_diff, low gain | tt | 3 | 8.4 and 8.5 | -20 | 1 ps | 10.75 | 25.4 |
+| noolin_diff, low gain | tt | 0 | 8.4 and 8.5 | -20 | 1 ps | 9.62 | 26.5 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 2 ps | 10.96 | 13.3 |
 | noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 1 ps | 10.75 | 24.7 |
-| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 0.5 ps | 10.08 | 41.6 |
-| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 0.25 ps | 10.02 | 78.8 |
-| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 5.12 | 14.1 |
-| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 5.08 | 22.7 |
-| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 5.07 | 47.3 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 0.5 ps | 10.08 | 42.4 |
+| noolin_diff, low gain | tt | 3 | 7.2 and 7.3 | -35 | 0.25 ps | 10.02 | 71.8 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 2 ps | 5.12 | 15.2 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 1 ps | 5.08 | 26.2 |
+| noolin_diff, low gain | tt | 0 | 7.2 and 7.3 | -35 | 0.5 ps | 5.07 | 43.2 |
