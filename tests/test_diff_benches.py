@@ -182,6 +182,26 @@ def cycle_expected(high, low, tau_up, tau_down, tau_wake, cold, code_high=CODE_H
     }
 
 
+# EVERY DECK
+# Each deck with its fake macro and one of the fake's source lines, which loses its "=" when garbled
+DECKS = {"diff_startup.sp": (startup_macro, "Bsupply vdd vss I ="),
+         "diff_power.sp": (power_macro, "Bsupply vdd vss I ="),
+         "diff_cycle.sp": (cycle_macro, "Bout_p out_p vss V =")}
+
+
+@pytest.mark.parametrize("bench", list(DECKS))
+def test_missing_macro_fails(tmp_path, bench):
+    with pytest.raises(spice.SimulationError):
+        run_bench(make_tree(tmp_path, None), bench)
+
+
+@pytest.mark.parametrize("bench", list(DECKS))
+def test_garbled_macro_fails(tmp_path, bench):
+    macro, line = DECKS[bench]
+    with pytest.raises(spice.SimulationError):
+        run_bench(make_tree(tmp_path, macro().replace(line, line[:-2])), bench)
+
+
 # START-UP
 def test_startup_known_answer(tmp_path):
     values = run_bench(make_tree(tmp_path, startup_macro()), "diff_startup.sp")
@@ -209,17 +229,6 @@ def test_startup_current_already_settled(tmp_path):
     values = run_bench(make_tree(tmp_path, startup_macro(excess=0.0)), "diff_startup.sp")
     assert values["settle_us"] == 0.0
     assert values["idd_ma"] == pytest.approx(3.0, rel=0.002)
-
-
-def test_startup_without_macro_fails(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        run_bench(make_tree(tmp_path, None), "diff_startup.sp")
-
-
-def test_startup_with_garbled_macro_fails(tmp_path):
-    macro = startup_macro().replace("Bsupply vdd vss I =", "Bsupply vdd vss I")
-    with pytest.raises(spice.SimulationError):
-        run_bench(make_tree(tmp_path, macro), "diff_startup.sp")
 
 
 @pytest.mark.parametrize("ramp", ["slow", "fast"])
@@ -253,17 +262,6 @@ def test_power_known_answer(tmp_path):
     assert values["idd_low_ma"] == pytest.approx(low, rel=0.002)
     assert values["power_high_mw"] == pytest.approx(high * VDD, rel=0.002)
     assert values["power_low_mw"] == pytest.approx(low * VDD, rel=0.002)
-
-
-def test_power_without_macro_fails(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        run_bench(make_tree(tmp_path, None), "diff_power.sp")
-
-
-def test_power_with_garbled_macro_fails(tmp_path):
-    macro = power_macro().replace("Bsupply vdd vss I =", "Bsupply vdd vss I")
-    with pytest.raises(spice.SimulationError):
-        run_bench(make_tree(tmp_path, macro), "diff_power.sp")
 
 
 @pytest.mark.parametrize("mode", ["high", "low"])
@@ -326,17 +324,6 @@ def test_cycle_wake_never_settles_reads_last_window(tmp_path):
 def test_cycle_zero_current_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run_bench(make_tree(tmp_path, cycle_macro(off=0, on=0)), "diff_cycle.sp")
-
-
-def test_cycle_without_macro_fails(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        run_bench(make_tree(tmp_path, None), "diff_cycle.sp")
-
-
-def test_cycle_with_garbled_macro_fails(tmp_path):
-    macro = cycle_macro().replace("Bout_p out_p vss V =", "Bout_p out_p vss V")
-    with pytest.raises(spice.SimulationError):
-        run_bench(make_tree(tmp_path, macro), "diff_cycle.sp")
 
 
 def test_cycle_run_cut_short_fails(tmp_path):
