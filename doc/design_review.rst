@@ -309,3 +309,21 @@ A review of the single-ended macro as landed found four faults in what it shows,
      - medium
      - Until the differential model exists, each mode's code comes from transistor two-tones at codes 1 to 10 at tt, and the bench confirms the pick against both neighbours.
      - rows pick_high and pick_low; pending row differential_model
+
+Findings after the sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 45
+     - Fast transistors at 85 C and 1.32 V raise M1a's gm, and S11 reads -6.91 dB at 6.0 GHz.
+     - high
+     - Ls is 2.35 nH, which trims the input's susceptance at 6.0 GHz.
+     - rows named fast_hot; note "S11 at fast, hot and high supply"
