@@ -24,38 +24,40 @@ Every block is sg13_lv transistors with the kit's rppd and cap_cmim. The inducto
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit 55a695f (`.ci/run` on a clean clone) on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. Where a row holds at every corner, the worst corner is given.
+The datasheet (doc/datasheet.md) gives every row with its limit, figure, corner and source, the trim and model figures by corner, and the curves. All figures below come from the sign-off run of commit 51a048d (`.ci/run` on a clean clone) on the extracted core (Magic's extraction of build/gds/noolin_core.gds), with the trim search and the mismatch run on the Verilog-A model. In that run the trim bench at tt and the drawn core's function bench ran past their time-outs on a machine shared with the recorded runs, so the figures at tt of the trim come from the same bench by `signoff sim` on the circuit of commit de30c9f. Where a row holds at every corner, the worst corner is given.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| gain, 6.0 to 8.5 GHz, every code | 12 dB or more | 15.04 dB (15.33 dB at tt) | ff_cold | extracted |
-| S11, 6.0 to 8.5 GHz, every code | -7 dB or less | -7.81 dB (-8.68 dB at tt) | ff_cold | extracted |
-| Rollett k, 0.5 to 20 GHz | above 1 | 14.2 (16.0 at tt) | ff_cold | extracted |
-| abs(Delta), 0.5 to 20 GHz | below 1 | 0.810 (0.805 at tt) | ss_cold | extracted |
-| NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.69 dB (3.99 dB at tt) | ss_hot | extracted |
-| IIP3 after trim, transistor two-tone | -4 dBm or more | 10.72 dBm (17.06 dBm at tt) | ss_cold | extracted |
-| improvement over code 0 | 5 dB or more | 6.13 dB (code 0 reads 10.94 dBm) | tt | extracted |
-| model agreement at the trimmed code | 1.5 dB or less | 1.31 dB (1.08 dB at tt) | ff_cold | model against extracted |
+| gain, 6.0 to 8.5 GHz, every code | 12 dB or more | 15.07 dB (15.36 dB at tt) | ff_cold | extracted |
+| S11, 6.0 to 8.5 GHz, every code | -7 dB or less | -7.98 dB (-8.91 dB at tt) | ff_cold | extracted |
+| Rollett k, 0.5 to 20 GHz | above 1 | 14.2 (15.9 at tt) | ff_cold | extracted |
+| abs(Delta), 0.5 to 20 GHz | below 1 | 0.804 (0.799 at tt) | ss_cold | extracted |
+| NF, 6.0 to 8.5 GHz, every code | 5.0 dB or less | 4.71 dB (3.96 dB at tt) | ss_hot | extracted |
+| IIP3 after trim, transistor two-tone | -4 dBm or more | 10.42 dBm (16.64 dBm at tt) | ss_cold | extracted |
+| improvement over code 0 | 5 dB or more | 5.77 dB (code 0 reads 10.87 dBm) | tt | extracted |
+| model agreement at the trimmed code | 1.5 dB or less | 1.39 dB (0.99 dB at tt) | ff_cold | model against extracted |
 | trim code kept | | 10 at tt, 15 at ss_hot, 13 at ss_cold, 8 at ff_cold | | model, confirmed on transistors |
-| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.60 dBm lowest (sample 13) | tt | model |
-| the same at the default code 10, before trim | printed | 13.26 dBm lowest (sample 16) | tt | model |
-| supply power, default code | 13 mW or less | 11.27 mW | tt | extracted |
-| tone gain after a cold start | 12 dB or more | 17.28 dB (17.70 dB at tt) | ff_cold | extracted |
-| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.28 dB | ff_cold | extracted |
-| supply current 10 us after the ramp | 1 mA or more | 5.56 mA (9.39 mA at tt) | ss_cold | extracted |
+| IIP3 after trim over 30 mismatch samples | -6 dBm or more | 15.38 dBm lowest (sample 13) | tt | model |
+| the same at the default code 10, before trim | printed | 13.31 dBm lowest (sample 16) | tt | model |
+| supply power, default code | 13 mW or less | 11.25 mW | tt | extracted |
+| tone gain after a cold start | 12 dB or more | 17.30 dB (17.72 dB at tt) | ff_cold | extracted |
+| the same on the drawn core's own configuration (function_drawn) | 12 dB or more | 17.30 dB | ff_cold | extracted |
+| supply current 10 us after the ramp | 1 mA or more | 5.55 mA (9.38 mA at tt) | ss_cold | extracted |
 | settling after the ramp | 10 us or less | 0.21 us (0.11 us at tt) | ss_cold | extracted |
 
-The stretch rows read NF of 4.69 dB against 4.0 dB (missed) and IIP3 of 10.72 dBm against 2 dBm (met). The sign-off of noolin and that of noolin_core both end in SIGNOFF PASS.
+The stretch rows read NF of 4.71 dB against 4.0 dB (missed) and IIP3 of 10.42 dBm against 2 dBm (met).
 
 The project's own rows, beyond the specification, come from the same run:
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| the model's improvement over code 0 | 2 dB or more | 5.31 dB | tt | model |
+| the model's improvement over code 0 | 2 dB or more | 5.06 dB | tt | model |
+| S11 at fast, 85 C, 1.32 V, every code | -7 dB or less | -7.06 dB | ff_cold at 85 C | extracted |
+| gain, NF, Rollett k and abs(Delta) there | the specification's | 15.41 dB, 4.15 dB, 13.3, 0.795 | ff_cold at 85 C | extracted |
 | supply current with en low | 10 uA or less | 0.45 uA (0.16 uA at tt) | ss_hot | extracted, transient |
 | the same at fast, 85 C, 1.32 V | 10 uA or less | 5.99 uA | ff_cold at 85 C | extracted, transient |
 | wake-up from en, until every bias line stays within its band | 1 us or less | 0.48 us (0.27 us at tt) | ss_cold | extracted, transient |
-| tone gain 1 us after en rises, against the settled gain | within 1 dB | 0.055 dB (0.046 dB at tt) | ss_cold | extracted, transient against .ac |
+| tone gain 1 us after en rises, against the settled gain | within 1 dB | 0.055 dB (0.045 dB at tt) | ss_cold | extracted, transient against .ac |
 
 Every case of the recorded runs that misses a row or an aim of the plan stands in signoff/pending with its reason.
 
