@@ -33,6 +33,12 @@ Ls is 2.35 nH. The input's resonance moves down, the susceptance at 6.0 GHz shri
 
 The 2.1 nH figures are those of the sign-off run of commit 55a695f and of the S-parameter bench on commit 01d9a3a. At 2.35 nH the model's error at tt falls from 1.08 to 0.99 dB, and the tones at 6.0 and 6.1 GHz gain a little more from the post-distortion than at 2.1 nH. The margin against -7 dB is 0.06 dB, at the corner of the specification's ranges where every factor of the bias adds up.
 
+The recorded runs on commit de30c9f give the rows of signoff/pending at 2.35 nH:
+- The best codes stay 10, 15, 13 and 8, and code 15 at ss_hot still gains 0.10 dB over code 14 (make iip3-sweep).
+- At ss_cold 20 of 30 mismatch picks lie above code 12, against 25 (the mismatch run at ss_cold).
+- The default code buys 0.33 dB at 6.0 GHz at tt, against 0.29 dB, and -0.01 dB at ff_cold, against -0.09 dB (make iip3-band).
+- With -35 dBm tones code 7 reads 3.01 dB over code 0 at 0.25 ps, not converged, against 3.28 dB, and 3.37 dB at 0.125 ps. Code 10 reads 0.13 dB, against 0.26 dB, with each of its two figures converged within 0.1 dB.
+
 ## Attempts left out
 A change that worsens the figure of a row listed in signoff/pending by more than a tenth is left out.
 
