@@ -23,6 +23,7 @@ Every figure below names its source. "Extracted" is the flat extraction of the d
 | temperature | -20 | 27 | 85 | C |
 | source impedance | | 50 | | ohm |
 | trim code | 0 | 10 (default) | 15 | |
+| RF input, each of two tones | | | -20 | dBm |
 
 Every row is judged at the four signed-off corners. The small-signal rows and the off current are also held at fast transistors with bcs passives, 85 C and 1.32 V, where M1a's gm and the leakage peak.
 
@@ -33,7 +34,9 @@ Every row is judged at the four signed-off corners. The small-signal rows and th
 | ss_cold | ss | 1.08 | -20 | wcs |
 | ff_cold | ff | 1.32 | -20 | bcs |
 
-The crossings that these corners leave out (slow and cold with typical passives, fast and hot at low supply, and passives against transistors) are recorded in doc/runs/crossings.md (run on commit de30c9f). Every row of every block held there, the power-down's among them, and the model agreed with the transistors within 0.96 dB at each.
+Four crossings that these corners leave out are recorded on the extracted core in doc/runs/crossings.md (run on commit de30c9f). They are slow and cold transistors with typical passives, fast and hot transistors at 1.08 V, and slow or fast transistors each with the other extreme of the passives. At each of them the start-up, S-parameter, noise, wake and trim benches ran once. Every row of those benches that holds at every corner met its limit there, except the NF stretch aim of 4.0 dB, which two crossings missed (4.23 dB at the highest). The model agreed with the transistors within 0.96 dB at each. The function, power and mismatch benches did not run at the crossings, and the improvement over code 0 is judged at tt only.
+
+At fast transistors with bcs passives, 85 C and 1.32 V, S11 reads -7.06 dB in the sign-off run, inside the specification's -7 dB by 0.06 dB, and the performance table gives the other figures of that case. The start-up, trim, function and power benches did not run there.
 
 ## Performance
 
@@ -100,7 +103,7 @@ Code 0 meets the specification's IIP3 limit of -4 dBm at every corner, so a rece
 
 ## Large-signal behaviour
 
-These figures come from the recorded power sweeps at tt on the extracted core (doc/runs/power_sweep.md at the default code 10 and doc/runs/power_sweep_code7.md at code 7, both run on commit de30c9f), each against code 0. Output levels are the power that v(out) would deliver into 50 ohm.
+These figures come from the recorded power sweeps at tt on the extracted core (doc/runs/power_sweep.md at the default code 10 and doc/runs/power_sweep_code7.md at code 7, both run on commit de30c9f), each against code 0. Output levels are the power that v(out) would deliver into 50 ohm. Rows read above the rated input of -20 dBm a tone are given for reference only.
 
 | figure | code 10 | code 7 | code 0 |
 |---|---|---|---|
@@ -111,7 +114,7 @@ These figures come from the recorded power sweeps at tt on the extracted core (d
 | IIP3 read with -15 dBm tones | 9.63 dBm | 8.63 dBm | 7.04 dBm |
 | IIP3 read with -10 dBm tones | 4.66 dBm | 4.39 dBm | 3.12 dBm |
 
-The trim's code 10 is the best at the specification's -20 dBm tones, where fifth-order terms carry about a third of the third-order product. With -35 dBm tones, in the cubic range, code 7 is the best, about 3 dB over code 0, and code 10 reads 0.13 dB over it. The power sweeps read these at 2 ps steps as 16.38, 13.80 and 12.43 dBm. The -35 dBm row above comes from the recorded band run (doc/runs/iip3_band.md, `make iip3-band` on commit de30c9f, extracted), which halved the step down to 0.25 ps until each figure moved by less than 0.1 dB. Codes 10 and 0 converged there. Code 7 had not (16.11 dBm at 0.5 ps), and a run of the same bench at 0.125 ps by `signoff sim` read 16.20 dBm for code 7 and 12.83 dBm for code 0, 3.37 dB apart. A close reflector compresses the receiver near -3.4 dBm, well above the level where it starts to intermodulate.
+The trim's code 10 is the best at the specification's -20 dBm tones, where fifth-order terms carry about a third of the third-order product. With -35 dBm tones, in the cubic range, code 7 is the best, about 3 dB over code 0, and code 10 reads 0.13 dB over it. The power sweeps read these at 2 ps steps as 16.38, 13.80 and 12.43 dBm. The -35 dBm row above comes from the recorded band run (doc/runs/iip3_band.md, `make iip3-band` on commit de30c9f, extracted), which halved the step down to 0.25 ps until each figure moved by less than 0.1 dB. Codes 10 and 0 converged there. Code 7 had not (16.11 dBm at 0.5 ps), and a run of the same bench at 0.125 ps by `signoff sim` read 16.20 dBm for code 7 and 12.83 dBm for code 0, 3.37 dB apart. The input-referred 1-dB compression point lies near -3.4 dBm, above the rated input of -20 dBm a tone, and is given for reference only.
 
 ## IIP3 across the band
 
