@@ -2,7 +2,7 @@
 
 Noolin is a single-ended common-gate LNA hard macro in IHP SG13G2 for the 6.0 to 8.5 GHz receiver of a UWB impulse-radar sensor. An auxiliary transistor (M1b) at the drain of the input device post-distorts the stage, and a 4-bit code sets M1b's gate so that each part can be trimmed to its highest IIP3. The macro runs from 1.2 V and drives the sg13_lv transconductor pair of the next mixer. A pin en powers it down between the radar's frames. The core (input device, M1b, folded-cascode PMOS, bias generator and trim DAC) is drawn. The four inductors (Ls, L2, Ld and Lo) are lumped models with a Q of 10 at 7.25 GHz outside the core.
 
-Every figure below names its source. "Extracted" is the flat extraction of the drawn core (Magic, 386 MOS fingers, 25 resistors and capacitors of the kit and 759 wiring capacitors) with the lumped inductors around it and the mixer's input pair as the load. "Model" is the Verilog-A model of the core (described in the note of that title), set up from the extraction at the same corner. The specification rows and the power-down rows come from the sign-off run of commit 51a048d (`.ci/run` on a clean clone) (`signoff run` on signoff/noolin.toml and signoff/noolin_core.toml, build/signoff), the curves from the recorded runs in doc/runs. In that run the trim bench at tt and the drawn core's function bench ran past their time-outs on a machine shared with the recorded runs, so the figures at tt of the trim come from the same bench by `signoff sim` on the circuit of commit de30c9f, and the drawn core's function figure from the function bench of signoff/noolin.toml, which simulates the same extraction.
+Every figure below names its source. "Extracted" is the flat extraction of the drawn core (Magic, 386 MOS fingers, 25 resistors and capacitors of the kit and 759 wiring capacitors) with the lumped inductors around it and the mixer's input pair as the load. "Model" is the Verilog-A model of the core (described in the note of that title), set up from the extraction at the same corner. The specification rows and the power-down rows come from the sign-off run of commit b71aafe (`.ci/run` on a clean clone) (`signoff run` on signoff/noolin.toml and signoff/noolin_core.toml, build/signoff), the curves from the recorded runs in doc/runs.
 
 ## Pins
 
@@ -90,7 +90,7 @@ The peaks at the slow corners are flat within 0.4 dB over codes 12 to 15, so a t
 
 ## Low-noise setting
 
-Code 0 turns M1b off. It then adds no channel noise at x and loads x less, so code 0 is the lowest-noise setting at every corner, at the cost of the post-distortion. The noise figures are the worst over 6.0 to 8.5 GHz from the noise bench of the sign-off run of commit 51a048d (`.ci/run` on a clean clone), and the IIP3 figures are transistor two-tones from the recorded IIP3 sweep on commit de30c9f, all extracted.
+Code 0 turns M1b off. It then adds no channel noise at x and loads x less, so code 0 is the lowest-noise setting at every corner, at the cost of the post-distortion. The noise figures are the worst over 6.0 to 8.5 GHz from the noise bench of the sign-off run of commit b71aafe (`.ci/run` on a clean clone), and the IIP3 figures are transistor two-tones from the recorded IIP3 sweep on commit de30c9f, all extracted.
 
 | corner | NF at code 0 | NF at the noisiest code | IIP3 at code 0 | IIP3 after trim (code) |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ IIP3 stays above 5.5 dBm across the band at every corner, well above the specifi
 
 With en low, bias_gen clamps the beta multiplier's gate lines to their rails, vb1 to VSS, vb2 and the DAC's PMOS gate line to VDD, and vpd to VSS, and it turns the start-up off. Every device then sits at zero gate drive, and the supply current is leakage. When en rises the clamps let go, the start-up kicks the beta multiplier, and the bias lines settle. The design is described in the note on the power-down and wake-up.
 
-The wake time runs from the rise of en (a 100 ps edge through 1 kOhm, with VDD steady) until vb1, vb2, the idac gate and vpd stay within their bands. Each band is the offset of its line that moves the gain by a quarter dB at that corner, capped at 50 mV, so the four lines together move the gain by 1 dB at most. A -30 dBm tone over 40 periods, 1 us after the rise of en, confirms the gain. The figures below come from the wake bench in the sign-off run of commit 51a048d (`.ci/run` on a clean clone), extracted, at the default code 10.
+The wake time runs from the rise of en (a 100 ps edge through 1 kOhm, with VDD steady) until vb1, vb2, the idac gate and vpd stay within their bands. Each band is the offset of its line that moves the gain by a quarter dB at that corner, capped at 50 mV, so the four lines together move the gain by 1 dB at most. A -30 dBm tone over 40 periods, 1 us after the rise of en, confirms the gain. The figures below come from the wake bench in the sign-off run of commit b71aafe (`.ci/run` on a clean clone), extracted, at the default code 10.
 
 | corner | supply current with en low | wake time | vpd within half a DAC step | tone gain 1 us after en rises | settled gain, .ac | tone gain after a cold start |
 |---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Fundamental and third-order product against input power at tt at the default cod
 
 ![IIP3 over mismatch](plots/mismatch_iip3.png)
 
-IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit 51a048d).
+IIP3 after and before trim over the 30 fixed-seed mismatch samples at tt, from the model set up from each sample's extraction (sign-off run of commit b71aafe).
 
 ![Gain through the wake-up](plots/wake_envelope.png)
 

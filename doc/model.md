@@ -63,6 +63,6 @@ The charges at s, x, y and out closed most of that gap (note on the charges of t
 
 With L2 at 1.15 nH the model is within 0.64 dB of the transistors at every code at tt and within 0.32 dB at ss_cold, and it peaks at the transistors' best code at both corners. With L2 at 1.1 nH at tt it reads 0.27 dB low at its pick (code 7) and 0.65 dB low at code 8, where the transistors peak, and the confirmation keeps code 8. Against the recorded IIP3 sweep (doc/runs/iip3_sweep.md) it is within 0.65 dB at every code at tt. At ss_cold it reads 0.07 dB low at its pick (code 12) and 0.20 dB low at code 13, where the transistors peak, and it is within 0.39 dB of the sweep at every code (code 0). At ss_hot it is within 0.39 dB of the sweep at every code. At ff_cold it reads 1.03 dB high at its pick (code 7, 17.56 against 16.53 dBm) and within 0.53 dB at every other code, so the confirmation there keeps code 8 and gives nothing away against the sweep. The model's miss at code 7 there is still open. We have not run the crossings with the charges.
 
-On the design kept (M1b of two 1.0 um fingers, Lo 6 nH, Ls 2.35 nH), the model reads 0.99 dB at tt (code 10, the trim bench by `signoff sim` on commit de30c9f), and the sign-off run of commit 51a048d read 0.13 dB at ss_hot, 0.25 dB at ss_cold and 1.39 dB at ff_cold (code 8), within the specification's 1.5 dB and above the 1.0 dB that we aim at at ff_cold. The crossings read 0.96 dB or less (make crossings on commit de30c9f). At tt and ff_cold the model reads low and high on the peak's two flanks, where the transistors' peak is sharpest.
+On the design kept (M1b of two 1.0 um fingers, Lo 6 nH, Ls 2.35 nH), the sign-off run of commit b71aafe reads the model 0.99 dB from the transistors at tt (code 10), 0.13 dB at ss_hot, 0.25 dB at ss_cold and 1.39 dB at ff_cold (code 8), within the specification's 1.5 dB and above the 1.0 dB that we aim at at ff_cold. The crossings read 0.96 dB or less (make crossings on commit de30c9f). At tt and ff_cold the model reads low and high on the peak's two flanks, where the transistors' peak is sharpest.
 
 The trim bench at tt took 297 s of wall time with two decks of transistor two-tones side by side, against about 4 minutes before, and 458 s of ngspice CPU, of which the four transistor two-tones took 346 s. The search took 112 s of ngspice CPU at tt and 115 s at ss_cold against about 77 s and 80 s before, as the three sweeps of levels hold 39 levels where the out sweep held 17. The trim bench at ss_cold took 285 s of wall time. The deck now runs fewer operating points at the levels and none of its own at each code, which cut the search's CPU by 27 % at tt and 23 % at ss_cold in runs side by side with the deck before (about 79 s and 108 s against the 108.6 s and 141.0 s of the bench before, on a shared machine) and moved the model's IIP3 by at most 0.002 dB at tt and 0.003 dB at ss_cold at any code (note on the run time of the trim search with the charges).
