@@ -148,7 +148,7 @@ The corners, the mismatch run of IIP3, the drawing of the core, the differential
 | `make iip3-band` | transistor two-tone IIP3 with tones at 6.0, 7.2 and 8.4 GHz at the default code and code 0, for the single-ended macro at every corner and the differential in both modes at tt, and the -35 dBm two-tones against the time step, written to doc/runs/iip3_band.md |
 | `make plots` | the datasheet's plots in doc/plots, from the sign-off run in build/signoff/noolin and the recorded runs (COMMIT names the run's commit once HEAD has moved on) |
 
-`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The three configurations run side by side. The whole of `.ci/run` on a clean clone of commit b71aafe took 24.4 minutes of wall time and 163 CPU minutes on an otherwise idle machine with 8 cores (noolin's rows 18.1 minutes and its faults 3.7 minutes, noolin_core's rows 12.4 minutes, noolin_diff's rows 12.6 minutes, each beside the others), so a 2-core machine needs about 85 minutes. A run of commit a93e15b, with the same circuits and benches, took 29.95 minutes and 203 CPU minutes, so the budget of 30 minutes and 200 CPU minutes holds with no margin, and the row ci_budget of signoff/pending holds it. noolin and noolin_core end in SIGNOFF PASS, noolin_diff in SIGNOFF OPEN with nf_low open, and noolin_diff's figures equalled those of the run of f52698b.
+`.ci/run` installs the Python packages at pinned versions (gdstk from PyPI among them), builds everything, runs `make check` and prints signoff/pending. The three configurations run side by side. The whole of `.ci/run` on a clean clone of commit b71aafe took 24.4 minutes of wall time and 163 CPU minutes on an otherwise idle machine with 8 cores (noolin's rows 18.1 minutes and its faults 3.7 minutes, noolin_core's rows 12.4 minutes, noolin_diff's rows 12.6 minutes, each beside the others), so a 2-core machine needs about 85 minutes. An earlier run of the same benches missed the budget of 200 CPU minutes, as row ci_budget of signoff/pending gives. noolin and noolin_core end in SIGNOFF PASS, noolin_diff in SIGNOFF OPEN with nf_low open, and noolin_diff's figures equalled those of the run of f52698b.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, OpenVAF for the model, Python 3.11, KLayout with a Python that holds its module (`PYTHON_EXE`) for the kit's PCells, and `signoff`, the sign-off command. `signoff` judges the benches at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
